@@ -1,0 +1,125 @@
+===============================
+LUZEM design review of the plan
+===============================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was drawn, by reading and by arithmetic from the kit's own data.
+Nothing was simulated at that stage. A second reading of the plan later added five cases (R1 to R5 below).
+Each finding is listed with its failing case, its severity, the fix that the design carries, and the bench,
+test or run that covers it. Where the part that covers a finding is not built yet, the row names that part,
+and the item stands in ``signoff/pending``.
+
+2. Findings
+===========
+
+The table below holds every finding. Severity is blocking (the product cannot meet a row), serious (a row
+fails in some use) or minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A CMOS latch that regenerates from mid-rail is below threshold at slow_cold (Vtn + abs(Vtp) is about
+       1.15 to 1.2 V against 1.08 V), so 1 mV needs about 1 ns against 300 ps. An always-on pair also fights
+       every transition of the running line.
+     - blocking
+     - The cross-coupled pair is powered only after the stop, by its own header and footer, and regenerates
+       from a point where its devices have overdrive (see the datasheet of ``delay_cell``).
+     - ``cell`` bench (make cell), ``latch`` bench (latch_resolve), ``line`` bench (mean_bin, line_span)
+   * - 2
+     - Counters at 1 GHz miss setup at the slow Liberty corner with a 5% derate: B as a falling-edge copy of A
+       needs 0.58 ns in a 0.50 ns half period, and a binary A needs 1.16 ns through its carry.
+     - blocking
+     - B is a counter of its own on the falling edge. A and B are Gray counters with one gate level between
+       flip-flops.
+     - OpenROAD flow rows, not built yet (pending)
+   * - 3
+     - The choice between A and B ignored the latency from the clock edge at tap 0 to the counter change. A
+       stop at line phase 0.30 at slow_hot trusts A before it has counted (1 ns low), and a binary count caught
+       mid-change can read anything.
+     - blocking
+     - Gray counters from one clock point, windows offset by ``delta_0`` from CONFIG, latency spread plus
+       capture aperture held within T/4 - 50 ps. The logic clock bridge of the top bench carries the
+       counter latency.
+     - ``top`` bench, stops within one bin of each window edge (function_typical, function_corners)
+   * - 4
+     - B kept its value from the previous conversion, so a stop below T/4 after a stop at 1.25 ns read 2.2 ns.
+     - serious
+     - A and B are held at 0 while disarmed.
+     - ``top`` bench, a stop below T/4 right after a later one; logic tests
+   * - 5
+     - A 16-bit frame on CLK/4 takes 64 ns while a conversion takes 10 to 13 cycles, so a single shadow
+       register tears or loses frames.
+     - serious
+     - Results enter an 8-deep FIFO; a frame is loaded only between frames; a full FIFO sets OVERRUN.
+     - logic tests; logic bench around the model, not built yet (pending)
+   * - 6
+     - The supply current left out real loads: tap buffers toggling into flip-flop pins, latch contention,
+       and a whole-run average diluted by frozen time.
+     - blocking
+     - Tap buffers pass their tap only while HOLD is high. TAP and STOPPED carry a kit flip-flop input and a
+       route load in the benches. Current is averaged from E0 to STOPPED of each conversion, worst one.
+     - ``top`` bench (supply_current)
+   * - 7
+     - A stop clock that keeps running meets ENABLE: as first written ENABLE rose after one cycle, so the
+       stop latch could be set during the flush, and a clock locked at the ENABLE phase is metastable on every
+       conversion.
+     - serious
+     - ENABLE stays low from the clear until E0, and CONFIG moves ENABLE to the falling edge before E0.
+       NEAR_START is judged by phase.
+     - logic tests; logic bench with locked and off-frequency stop clocks, not built yet (pending)
+   * - 8
+     - The CPU time was not met: a 100 ns whole-circuit run takes 20 to 33 minutes, and the whole check 50 to
+       60 minutes on 8 cores.
+     - serious
+     - One whole-circuit run at slow_cold is timed first. Conversions are armed back to back. Long benches set
+       ``minutes``.
+     - CI run time, recorded in section 3
+   * - 9
+     - The bin window rests on the delay spread between slow_hot and fast_cold. Above 2.71, a 42 ps bin
+       fails line_span.
+     - minor
+     - The latch is off while the line runs, so the spread stays near that of plain inverters.
+     - ``cell`` bench (spread), ``line`` bench at fast_cold and slow_hot
+   * - R1
+     - With ENABLE rising just after E0, A misses E0 while B counts the falling edge before it, so the two
+       ENABLE settings give coarse counts one period apart.
+     - serious
+     - See section 3.
+     - logic tests
+   * - R2
+     - With ``delta_0`` above T/4 the counter chosen by phase has not yet counted the edge that FINE reports.
+     - serious
+     - See section 3.
+     - logic tests
+   * - R3
+     - A clock duty cycle away from 50% moves the phase computed from the half period, and eats the counter
+       selection margin.
+     - serious
+     - See section 3.
+     - logic tests
+   * - R4
+     - The latch bench can start a tap several millivolts from the latch's true balance point, because a
+       common-mode shift at stop meets unequal rail loads.
+     - serious
+     - See section 3.
+     - ``latch`` bench
+   * - R5
+     - Stops 1.5 periods apart repeat two clock phases, so the DNL of captured codes cannot be measured from
+       them, and late RUN leaves are missed.
+     - serious
+     - See section 3.
+     - ``mismatch`` bench
+
+3. Status of the second reading
+===============================
+
+Filled in as each case is simulated.
