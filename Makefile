@@ -20,3 +20,80 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: build demo signoff tests test
+build: netlists cosim
+
+# whole circuit at typical, eight codes
+demo: build
+	signoff sim signoff/luzem.toml top --corner typical | grep -E 'conversion|bad_conversions|idd_ma'
+
+signoff: build
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
+
+tests: logic-test
+	python3 -m pytest -q tests
+
+test: build signoff tests
+
+# ------------------------------------------------------------------------------
+# Block targets
+# ------------------------------------------------------------------------------
+
+.PHONY: cell
+# one delay cell between line neighbours: bin, regeneration, spread
+cell: build/xschem/delay_cell.spice build/xschem/tap_buffer.spice
+	@for corner in slow_hot slow_cold fast_cold typical; do \
+	  signoff sim signoff/luzem.toml cell --corner $$corner | grep '^cell'; \
+	done
+
+# ------------------------------------------------------------------------------
+# Conversion control logic
+# ------------------------------------------------------------------------------
+
+RTL := rtl/luzem_cosim.v rtl/luzem_control.sv rtl/luzem_encoder.sv rtl/luzem_readout.sv
+
+.PHONY: cosim cosim-bus logic-test logic-lint start-corners
+cosim: build/cosim/luzem_cosim.so build/cosim/bus_check.so
+
+# vlnggen names each library after its first .v file and builds in the folder
+# it is started from
+build/cosim/luzem_cosim.so: $(RTL)
+	@mkdir -p build/cosim && rm -rf build/cosim/luzem_cosim_obj_dir
+	cd build/cosim && ngspice -- vlnggen --top-module luzem_cosim --build-jobs 1 \
+	  -Wno-fatal $(RTL:%=../../%) > luzem_cosim.log 2>&1 || { tail -20 luzem_cosim.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/luzem_cosim.log; exit 1; }
+
+build/cosim/bus_check.so: tests/logic/bus_check.v
+	@mkdir -p build/cosim && rm -rf build/cosim/bus_check_obj_dir
+	cd build/cosim && ngspice -- vlnggen --build-jobs 1 -Wno-fatal \
+	  ../../tests/logic/bus_check.v > bus_check.log 2>&1 || { tail -20 bus_check.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/bus_check.log; exit 1; }
+
+# bit order of the d_cosim vectors, with a counter in place of the logic
+cosim-bus: build/cosim/bus_check.so
+	@ngspice -b tests/logic/cosim_bus.sp 2>&1 | tee build/cosim/bus.log | grep -E '^bus_'
+	@grep -q '^bus_index_errors = 0' build/cosim/bus.log && grep -q '^bus_edge_errors = 0' build/cosim/bus.log
+
+logic-test:
+	tests/logic/run_tests.sh build/logic/tests
+
+logic-lint:
+	verilator --lint-only -Wall --top-module luzem_cosim $(RTL)
+
+# start converter skew and current at every corner
+start-corners: build/xschem/start_converter.spice
+	@for corner in typical slow_hot slow_cold fast_cold; do \
+	  signoff sim signoff/luzem.toml start --corner $$corner | grep '^start'; \
+	done

@@ -122,4 +122,36 @@ fails in some use) or minor.
 3. Status of the second reading
 ===============================
 
-Filled in as each case is simulated.
+Each case of the second reading was run on the shortest simulation that shows
+it. The cases on the logic were run on the RTL in Icarus with a behavioural
+line, latch and counter latency (``tests/logic``, bench ``rtl_cases`` and the
+project row ``review_cases_logic``). The cases on the benches were run on the
+schematic at slow_cold and slow_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Case
+     - Status
+   * - R1
+     - Fixed. A and B are released by their own flip-flops, A one cycle and B half a cycle before E0, in both
+       ENABLE settings, and CONFIG moves only the latch's ENABLE. With the counters released by ENABLE, the
+       rising setting gave 43 of 60 words with COARSE one low. Both settings now pass their stop sweeps.
+   * - R2
+     - Fixed. The encoder compares phases modulo the period and reads the counter whose change lies farther
+       from the stop, corrected to the count of the edge that FINE reports. The plan's rule failed from
+       ``delta_0`` = 33/64 upwards. Every ``delta_0`` from 0 to 63/64 in steps of 3/64 now passes.
+   * - R3
+     - Fixed. The CLK duty range is 45 to 55%. The period is taken from a second edge of the same kind where
+       the line holds one, and an edge at tap k is read as k - 0.5 bins old. The rule on the half period failed
+       four of eight runs at the duty limits with 200 ps of latency error, and all eight now pass.
+   * - R4
+     - Kept in the ``latch`` bench. It finds the balance point of an even and an odd tap by bisection on the
+       stop time in the running line, then applies 1 mV either side, converted with the running differential
+       slope, and prints the worst of the four. Every tapped cell carries a second tap buffer on the rail that
+       is not read, so both rails have the same load.
+   * - R5
+     - Kept in the ``mismatch`` bench. Each bin is taken from tap crossing times in the running line less the
+       freeze time of its RUN leaf, with RUN from the real stop tree under mismatch. The latch offset is not in
+       the figure yet, which the bench states.

@@ -43,28 +43,28 @@ def result_changes(word):
 
 
 # ------------------------------------------------------------------------------
-# Edge finder
+# Half period from the line
 # ------------------------------------------------------------------------------
 
-def test_edges_known_positions():
-    taps = [1] * 5 + [0] * 10 + [1] * 10 + [0] * 47
-    assert top_codes.newest_edge(taps, True) == 5
-    assert top_codes.newest_edge(taps, False) == 15
+def test_half_period_known():
+    taps = [1] * 5 + [0] * 10 + [1] * 10 + [0] * 10 + [1] * 37
+    assert top_codes.half_period_taps(taps) == pytest.approx(10.0)
 
 
-def test_edges_are_not_swapped():
-    taps = [0] * 7 + [1] * 10 + [0] * 55
-    assert top_codes.newest_edge(taps, False) == 7
-    assert top_codes.newest_edge(taps, True) == 17
+def test_half_period_mean_over_unequal_halves():
+    # high phases of 12 taps, low of 10: the mean half period is 11
+    taps = [0] * 3 + [1] * 12 + [0] * 10 + [1] * 12 + [0] * 35
+    assert top_codes.half_period_taps(taps) == pytest.approx(34 / 3)
 
 
-def test_one_bubble_is_tolerated():
-    taps = [1, 1, 1, 0, 1, 0, 0] + [0] * 65
-    assert top_codes.newest_edge(taps, True) == 4
+def test_half_period_votes_out_a_bubble():
+    taps = [1] * 5 + [0] * 4 + [1] + [0] * 5 + [1] * 10 + [0] * 47
+    assert top_codes.half_period_taps(taps) == pytest.approx(10.0)
 
 
-def test_no_edge_gives_none():
-    assert top_codes.newest_edge([1] * 72, True) is None
+def test_half_period_needs_two_edges():
+    assert top_codes.half_period_taps([1] * 30 + [0] * 42) is None
+    assert top_codes.half_period_taps([0] * 72) is None
 
 
 # ------------------------------------------------------------------------------
@@ -72,10 +72,10 @@ def test_no_edge_gives_none():
 # ------------------------------------------------------------------------------
 
 def test_interval_scale():
-    # 1.5 periods: COARSE 2, FINE 10 at a 50 ps bin is 1.5 ns
+    # COARSE 2, FINE 10 at a 50 ps bin: one period and 9.5 bins
     bad, intervals, _ = top_codes.judge([1.5], [result_word(2, 10)], [0.05])
     assert bad == 0
-    assert intervals[0] == pytest.approx(1.5)
+    assert intervals[0] == pytest.approx(1.475)
 
 
 def test_monotonic_in_time_order_and_reversed():
@@ -139,3 +139,8 @@ def test_deck_without_schedule_fails(tmp_path):
     (tmp_path / "codes.vcd").write_text(make_vcd([], ALL_NAMES))
     (tmp_path / "run.sp").write_text("* no stops\n")
     assert top_codes.main(str(tmp_path)) == 1
+
+
+def test_level_high_from_the_start_is_no_edge():
+    trace = [(0.0, "1"), (2.0, "x"), (2.1, "0"), (5.0, "x"), (5.1, "1")]
+    assert top_codes.rising_edges(trace) == [5.1]

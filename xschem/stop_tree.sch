@@ -213,7 +213,7 @@ C {lab_pin.sym} 520 2570 0 0 {name=l133 lab=R2}
 C {lab_pin.sym} 480 2600 0 0 {name=l134 lab=R1}
 C {lab_pin.sym} 520 2630 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 520 2600 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2600 0 0 {name=MPBT w=60u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2600 0 0 {name=MPBT w=96u l=0.13u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2570 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 980 2600 0 0 {name=l138 lab=B1}
 C {lab_pin.sym} 1020 2630 0 0 {name=l139 lab=B2}
@@ -231,364 +231,364 @@ C {sg13g2_pr/cap_cpara.sym} 2500 2600 0 0 {name=CB2 model=cparasitic C=30f spice
 C {lab_pin.sym} 2500 2570 0 0 {name=l147 lab=B2}
 C {lab_pin.sym} 2500 2630 0 0 {name=l148 lab=VSS}
 T {leaf drivers, one pair per segment} -40 2860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=MPPR0 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=MPPR0 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} -20 3120 0 0 {name=l150 lab=R2}
 C {lab_pin.sym} 20 3150 0 0 {name=l151 lab=PR0}
 C {lab_pin.sym} 20 3120 0 0 {name=l152 lab=VDD}
 T {pre-driver keeps the trunk load small} 60 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3120 0 0 {name=MNPR0 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3120 0 0 {name=MNPR0 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 3090 0 0 {name=l153 lab=PR0}
 C {lab_pin.sym} 480 3120 0 0 {name=l154 lab=R2}
 C {lab_pin.sym} 520 3150 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 520 3120 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3120 0 0 {name=MPL0 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3120 0 0 {name=MPL0 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3090 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 980 3120 0 0 {name=l158 lab=PR0}
 C {lab_pin.sym} 1020 3150 0 0 {name=l159 lab=RUN0}
 C {lab_pin.sym} 1020 3120 0 0 {name=l160 lab=VDD}
-T {sized for 40 ps edges into 9 cells and a strap at slow_hot} 1060 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3120 0 0 {name=MNL0 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sized for 9 cells (28 fF RUN_B, 17 fF RUN each) and a strap} 1060 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3120 0 0 {name=MNL0 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3090 0 0 {name=l161 lab=RUN0}
 C {lab_pin.sym} 1480 3120 0 0 {name=l162 lab=PR0}
 C {lab_pin.sym} 1520 3150 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1520 3120 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3120 0 0 {name=MPPB0 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3120 0 0 {name=MPPB0 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3090 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 1980 3120 0 0 {name=l166 lab=B2}
 C {lab_pin.sym} 2020 3150 0 0 {name=l167 lab=PB0}
 C {lab_pin.sym} 2020 3120 0 0 {name=l168 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3120 0 0 {name=MNPB0 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3120 0 0 {name=MNPB0 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 3090 0 0 {name=l169 lab=PB0}
 C {lab_pin.sym} 2480 3120 0 0 {name=l170 lab=B2}
 C {lab_pin.sym} 2520 3150 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 2520 3120 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=MPLB0 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=MPLB0 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} -20 3380 0 0 {name=l174 lab=PB0}
 C {lab_pin.sym} 20 3410 0 0 {name=l175 lab=RUN_B0}
 C {lab_pin.sym} 20 3380 0 0 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3380 0 0 {name=MNLB0 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3380 0 0 {name=MNLB0 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 3350 0 0 {name=l177 lab=RUN_B0}
 C {lab_pin.sym} 480 3380 0 0 {name=l178 lab=PB0}
 C {lab_pin.sym} 520 3410 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 520 3380 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3380 0 0 {name=MPPR1 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3380 0 0 {name=MPPR1 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3350 0 0 {name=l181 lab=VDD}
 C {lab_pin.sym} 980 3380 0 0 {name=l182 lab=R2}
 C {lab_pin.sym} 1020 3410 0 0 {name=l183 lab=PR1}
 C {lab_pin.sym} 1020 3380 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3380 0 0 {name=MNPR1 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3380 0 0 {name=MNPR1 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3350 0 0 {name=l185 lab=PR1}
 C {lab_pin.sym} 1480 3380 0 0 {name=l186 lab=R2}
 C {lab_pin.sym} 1520 3410 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 1520 3380 0 0 {name=l188 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3380 0 0 {name=MPL1 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3380 0 0 {name=MPL1 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3350 0 0 {name=l189 lab=VDD}
 C {lab_pin.sym} 1980 3380 0 0 {name=l190 lab=PR1}
 C {lab_pin.sym} 2020 3410 0 0 {name=l191 lab=RUN1}
 C {lab_pin.sym} 2020 3380 0 0 {name=l192 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3380 0 0 {name=MNL1 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3380 0 0 {name=MNL1 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 3350 0 0 {name=l193 lab=RUN1}
 C {lab_pin.sym} 2480 3380 0 0 {name=l194 lab=PR1}
 C {lab_pin.sym} 2520 3410 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 2520 3380 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPPB1 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPPB1 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} -20 3640 0 0 {name=l198 lab=B2}
 C {lab_pin.sym} 20 3670 0 0 {name=l199 lab=PB1}
 C {lab_pin.sym} 20 3640 0 0 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3640 0 0 {name=MNPB1 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3640 0 0 {name=MNPB1 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 3610 0 0 {name=l201 lab=PB1}
 C {lab_pin.sym} 480 3640 0 0 {name=l202 lab=B2}
 C {lab_pin.sym} 520 3670 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 520 3640 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3640 0 0 {name=MPLB1 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3640 0 0 {name=MPLB1 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3610 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 980 3640 0 0 {name=l206 lab=PB1}
 C {lab_pin.sym} 1020 3670 0 0 {name=l207 lab=RUN_B1}
 C {lab_pin.sym} 1020 3640 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3640 0 0 {name=MNLB1 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3640 0 0 {name=MNLB1 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3610 0 0 {name=l209 lab=RUN_B1}
 C {lab_pin.sym} 1480 3640 0 0 {name=l210 lab=PB1}
 C {lab_pin.sym} 1520 3670 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1520 3640 0 0 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3640 0 0 {name=MPPR2 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3640 0 0 {name=MPPR2 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3610 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 1980 3640 0 0 {name=l214 lab=R2}
 C {lab_pin.sym} 2020 3670 0 0 {name=l215 lab=PR2}
 C {lab_pin.sym} 2020 3640 0 0 {name=l216 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3640 0 0 {name=MNPR2 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3640 0 0 {name=MNPR2 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 3610 0 0 {name=l217 lab=PR2}
 C {lab_pin.sym} 2480 3640 0 0 {name=l218 lab=R2}
 C {lab_pin.sym} 2520 3670 0 0 {name=l219 lab=VSS}
 C {lab_pin.sym} 2520 3640 0 0 {name=l220 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPL2 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MPL2 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 0 {name=l221 lab=VDD}
 C {lab_pin.sym} -20 3900 0 0 {name=l222 lab=PR2}
 C {lab_pin.sym} 20 3930 0 0 {name=l223 lab=RUN2}
 C {lab_pin.sym} 20 3900 0 0 {name=l224 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3900 0 0 {name=MNL2 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3900 0 0 {name=MNL2 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 3870 0 0 {name=l225 lab=RUN2}
 C {lab_pin.sym} 480 3900 0 0 {name=l226 lab=PR2}
 C {lab_pin.sym} 520 3930 0 0 {name=l227 lab=VSS}
 C {lab_pin.sym} 520 3900 0 0 {name=l228 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3900 0 0 {name=MPPB2 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3900 0 0 {name=MPPB2 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3870 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} 980 3900 0 0 {name=l230 lab=B2}
 C {lab_pin.sym} 1020 3930 0 0 {name=l231 lab=PB2}
 C {lab_pin.sym} 1020 3900 0 0 {name=l232 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=MNPB2 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=MNPB2 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3870 0 0 {name=l233 lab=PB2}
 C {lab_pin.sym} 1480 3900 0 0 {name=l234 lab=B2}
 C {lab_pin.sym} 1520 3930 0 0 {name=l235 lab=VSS}
 C {lab_pin.sym} 1520 3900 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=MPLB2 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=MPLB2 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3870 0 0 {name=l237 lab=VDD}
 C {lab_pin.sym} 1980 3900 0 0 {name=l238 lab=PB2}
 C {lab_pin.sym} 2020 3930 0 0 {name=l239 lab=RUN_B2}
 C {lab_pin.sym} 2020 3900 0 0 {name=l240 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3900 0 0 {name=MNLB2 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3900 0 0 {name=MNLB2 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 3870 0 0 {name=l241 lab=RUN_B2}
 C {lab_pin.sym} 2480 3900 0 0 {name=l242 lab=PB2}
 C {lab_pin.sym} 2520 3930 0 0 {name=l243 lab=VSS}
 C {lab_pin.sym} 2520 3900 0 0 {name=l244 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4160 0 0 {name=MPPR3 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4160 0 0 {name=MPPR3 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4130 0 0 {name=l245 lab=VDD}
 C {lab_pin.sym} -20 4160 0 0 {name=l246 lab=R2}
 C {lab_pin.sym} 20 4190 0 0 {name=l247 lab=PR3}
 C {lab_pin.sym} 20 4160 0 0 {name=l248 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4160 0 0 {name=MNPR3 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4160 0 0 {name=MNPR3 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 4130 0 0 {name=l249 lab=PR3}
 C {lab_pin.sym} 480 4160 0 0 {name=l250 lab=R2}
 C {lab_pin.sym} 520 4190 0 0 {name=l251 lab=VSS}
 C {lab_pin.sym} 520 4160 0 0 {name=l252 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4160 0 0 {name=MPL3 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4160 0 0 {name=MPL3 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4130 0 0 {name=l253 lab=VDD}
 C {lab_pin.sym} 980 4160 0 0 {name=l254 lab=PR3}
 C {lab_pin.sym} 1020 4190 0 0 {name=l255 lab=RUN3}
 C {lab_pin.sym} 1020 4160 0 0 {name=l256 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4160 0 0 {name=MNL3 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4160 0 0 {name=MNL3 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4130 0 0 {name=l257 lab=RUN3}
 C {lab_pin.sym} 1480 4160 0 0 {name=l258 lab=PR3}
 C {lab_pin.sym} 1520 4190 0 0 {name=l259 lab=VSS}
 C {lab_pin.sym} 1520 4160 0 0 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4160 0 0 {name=MPPB3 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4160 0 0 {name=MPPB3 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4130 0 0 {name=l261 lab=VDD}
 C {lab_pin.sym} 1980 4160 0 0 {name=l262 lab=B2}
 C {lab_pin.sym} 2020 4190 0 0 {name=l263 lab=PB3}
 C {lab_pin.sym} 2020 4160 0 0 {name=l264 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4160 0 0 {name=MNPB3 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4160 0 0 {name=MNPB3 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 4130 0 0 {name=l265 lab=PB3}
 C {lab_pin.sym} 2480 4160 0 0 {name=l266 lab=B2}
 C {lab_pin.sym} 2520 4190 0 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 2520 4160 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPLB3 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPLB3 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4390 0 0 {name=l269 lab=VDD}
 C {lab_pin.sym} -20 4420 0 0 {name=l270 lab=PB3}
 C {lab_pin.sym} 20 4450 0 0 {name=l271 lab=RUN_B3}
 C {lab_pin.sym} 20 4420 0 0 {name=l272 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4420 0 0 {name=MNLB3 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4420 0 0 {name=MNLB3 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 4390 0 0 {name=l273 lab=RUN_B3}
 C {lab_pin.sym} 480 4420 0 0 {name=l274 lab=PB3}
 C {lab_pin.sym} 520 4450 0 0 {name=l275 lab=VSS}
 C {lab_pin.sym} 520 4420 0 0 {name=l276 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4420 0 0 {name=MPPR4 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4420 0 0 {name=MPPR4 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4390 0 0 {name=l277 lab=VDD}
 C {lab_pin.sym} 980 4420 0 0 {name=l278 lab=R2}
 C {lab_pin.sym} 1020 4450 0 0 {name=l279 lab=PR4}
 C {lab_pin.sym} 1020 4420 0 0 {name=l280 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4420 0 0 {name=MNPR4 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4420 0 0 {name=MNPR4 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4390 0 0 {name=l281 lab=PR4}
 C {lab_pin.sym} 1480 4420 0 0 {name=l282 lab=R2}
 C {lab_pin.sym} 1520 4450 0 0 {name=l283 lab=VSS}
 C {lab_pin.sym} 1520 4420 0 0 {name=l284 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4420 0 0 {name=MPL4 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4420 0 0 {name=MPL4 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4390 0 0 {name=l285 lab=VDD}
 C {lab_pin.sym} 1980 4420 0 0 {name=l286 lab=PR4}
 C {lab_pin.sym} 2020 4450 0 0 {name=l287 lab=RUN4}
 C {lab_pin.sym} 2020 4420 0 0 {name=l288 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4420 0 0 {name=MNL4 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4420 0 0 {name=MNL4 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 4390 0 0 {name=l289 lab=RUN4}
 C {lab_pin.sym} 2480 4420 0 0 {name=l290 lab=PR4}
 C {lab_pin.sym} 2520 4450 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 2520 4420 0 0 {name=l292 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPPB4 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPPB4 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4650 0 0 {name=l293 lab=VDD}
 C {lab_pin.sym} -20 4680 0 0 {name=l294 lab=B2}
 C {lab_pin.sym} 20 4710 0 0 {name=l295 lab=PB4}
 C {lab_pin.sym} 20 4680 0 0 {name=l296 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4680 0 0 {name=MNPB4 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4680 0 0 {name=MNPB4 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 4650 0 0 {name=l297 lab=PB4}
 C {lab_pin.sym} 480 4680 0 0 {name=l298 lab=B2}
 C {lab_pin.sym} 520 4710 0 0 {name=l299 lab=VSS}
 C {lab_pin.sym} 520 4680 0 0 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPLB4 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPLB4 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4650 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 980 4680 0 0 {name=l302 lab=PB4}
 C {lab_pin.sym} 1020 4710 0 0 {name=l303 lab=RUN_B4}
 C {lab_pin.sym} 1020 4680 0 0 {name=l304 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4680 0 0 {name=MNLB4 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4680 0 0 {name=MNLB4 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4650 0 0 {name=l305 lab=RUN_B4}
 C {lab_pin.sym} 1480 4680 0 0 {name=l306 lab=PB4}
 C {lab_pin.sym} 1520 4710 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 1520 4680 0 0 {name=l308 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4680 0 0 {name=MPPR5 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4680 0 0 {name=MPPR5 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4650 0 0 {name=l309 lab=VDD}
 C {lab_pin.sym} 1980 4680 0 0 {name=l310 lab=R2}
 C {lab_pin.sym} 2020 4710 0 0 {name=l311 lab=PR5}
 C {lab_pin.sym} 2020 4680 0 0 {name=l312 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4680 0 0 {name=MNPR5 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4680 0 0 {name=MNPR5 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 4650 0 0 {name=l313 lab=PR5}
 C {lab_pin.sym} 2480 4680 0 0 {name=l314 lab=R2}
 C {lab_pin.sym} 2520 4710 0 0 {name=l315 lab=VSS}
 C {lab_pin.sym} 2520 4680 0 0 {name=l316 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4940 0 0 {name=MPL5 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4940 0 0 {name=MPL5 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4910 0 0 {name=l317 lab=VDD}
 C {lab_pin.sym} -20 4940 0 0 {name=l318 lab=PR5}
 C {lab_pin.sym} 20 4970 0 0 {name=l319 lab=RUN5}
 C {lab_pin.sym} 20 4940 0 0 {name=l320 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4940 0 0 {name=MNL5 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4940 0 0 {name=MNL5 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 4910 0 0 {name=l321 lab=RUN5}
 C {lab_pin.sym} 480 4940 0 0 {name=l322 lab=PR5}
 C {lab_pin.sym} 520 4970 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 520 4940 0 0 {name=l324 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4940 0 0 {name=MPPB5 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4940 0 0 {name=MPPB5 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4910 0 0 {name=l325 lab=VDD}
 C {lab_pin.sym} 980 4940 0 0 {name=l326 lab=B2}
 C {lab_pin.sym} 1020 4970 0 0 {name=l327 lab=PB5}
 C {lab_pin.sym} 1020 4940 0 0 {name=l328 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4940 0 0 {name=MNPB5 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4940 0 0 {name=MNPB5 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4910 0 0 {name=l329 lab=PB5}
 C {lab_pin.sym} 1480 4940 0 0 {name=l330 lab=B2}
 C {lab_pin.sym} 1520 4970 0 0 {name=l331 lab=VSS}
 C {lab_pin.sym} 1520 4940 0 0 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4940 0 0 {name=MPLB5 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4940 0 0 {name=MPLB5 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4910 0 0 {name=l333 lab=VDD}
 C {lab_pin.sym} 1980 4940 0 0 {name=l334 lab=PB5}
 C {lab_pin.sym} 2020 4970 0 0 {name=l335 lab=RUN_B5}
 C {lab_pin.sym} 2020 4940 0 0 {name=l336 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4940 0 0 {name=MNLB5 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4940 0 0 {name=MNLB5 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 4910 0 0 {name=l337 lab=RUN_B5}
 C {lab_pin.sym} 2480 4940 0 0 {name=l338 lab=PB5}
 C {lab_pin.sym} 2520 4970 0 0 {name=l339 lab=VSS}
 C {lab_pin.sym} 2520 4940 0 0 {name=l340 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MPPR6 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=MPPR6 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5170 0 0 {name=l341 lab=VDD}
 C {lab_pin.sym} -20 5200 0 0 {name=l342 lab=R2}
 C {lab_pin.sym} 20 5230 0 0 {name=l343 lab=PR6}
 C {lab_pin.sym} 20 5200 0 0 {name=l344 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 5200 0 0 {name=MNPR6 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5200 0 0 {name=MNPR6 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 5170 0 0 {name=l345 lab=PR6}
 C {lab_pin.sym} 480 5200 0 0 {name=l346 lab=R2}
 C {lab_pin.sym} 520 5230 0 0 {name=l347 lab=VSS}
 C {lab_pin.sym} 520 5200 0 0 {name=l348 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5200 0 0 {name=MPL6 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5200 0 0 {name=MPL6 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 5170 0 0 {name=l349 lab=VDD}
 C {lab_pin.sym} 980 5200 0 0 {name=l350 lab=PR6}
 C {lab_pin.sym} 1020 5230 0 0 {name=l351 lab=RUN6}
 C {lab_pin.sym} 1020 5200 0 0 {name=l352 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5200 0 0 {name=MNL6 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5200 0 0 {name=MNL6 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5170 0 0 {name=l353 lab=RUN6}
 C {lab_pin.sym} 1480 5200 0 0 {name=l354 lab=PR6}
 C {lab_pin.sym} 1520 5230 0 0 {name=l355 lab=VSS}
 C {lab_pin.sym} 1520 5200 0 0 {name=l356 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5200 0 0 {name=MPPB6 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5200 0 0 {name=MPPB6 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5170 0 0 {name=l357 lab=VDD}
 C {lab_pin.sym} 1980 5200 0 0 {name=l358 lab=B2}
 C {lab_pin.sym} 2020 5230 0 0 {name=l359 lab=PB6}
 C {lab_pin.sym} 2020 5200 0 0 {name=l360 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5200 0 0 {name=MNPB6 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5200 0 0 {name=MNPB6 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 5170 0 0 {name=l361 lab=PB6}
 C {lab_pin.sym} 2480 5200 0 0 {name=l362 lab=B2}
 C {lab_pin.sym} 2520 5230 0 0 {name=l363 lab=VSS}
 C {lab_pin.sym} 2520 5200 0 0 {name=l364 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5460 0 0 {name=MPLB6 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5460 0 0 {name=MPLB6 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5430 0 0 {name=l365 lab=VDD}
 C {lab_pin.sym} -20 5460 0 0 {name=l366 lab=PB6}
 C {lab_pin.sym} 20 5490 0 0 {name=l367 lab=RUN_B6}
 C {lab_pin.sym} 20 5460 0 0 {name=l368 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 5460 0 0 {name=MNLB6 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5460 0 0 {name=MNLB6 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 5430 0 0 {name=l369 lab=RUN_B6}
 C {lab_pin.sym} 480 5460 0 0 {name=l370 lab=PB6}
 C {lab_pin.sym} 520 5490 0 0 {name=l371 lab=VSS}
 C {lab_pin.sym} 520 5460 0 0 {name=l372 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5460 0 0 {name=MPPR7 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5460 0 0 {name=MPPR7 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 5430 0 0 {name=l373 lab=VDD}
 C {lab_pin.sym} 980 5460 0 0 {name=l374 lab=R2}
 C {lab_pin.sym} 1020 5490 0 0 {name=l375 lab=PR7}
 C {lab_pin.sym} 1020 5460 0 0 {name=l376 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5460 0 0 {name=MNPR7 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5460 0 0 {name=MNPR7 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5430 0 0 {name=l377 lab=PR7}
 C {lab_pin.sym} 1480 5460 0 0 {name=l378 lab=R2}
 C {lab_pin.sym} 1520 5490 0 0 {name=l379 lab=VSS}
 C {lab_pin.sym} 1520 5460 0 0 {name=l380 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5460 0 0 {name=MPL7 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5460 0 0 {name=MPL7 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5430 0 0 {name=l381 lab=VDD}
 C {lab_pin.sym} 1980 5460 0 0 {name=l382 lab=PR7}
 C {lab_pin.sym} 2020 5490 0 0 {name=l383 lab=RUN7}
 C {lab_pin.sym} 2020 5460 0 0 {name=l384 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5460 0 0 {name=MNL7 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5460 0 0 {name=MNL7 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 5430 0 0 {name=l385 lab=RUN7}
 C {lab_pin.sym} 2480 5460 0 0 {name=l386 lab=PR7}
 C {lab_pin.sym} 2520 5490 0 0 {name=l387 lab=VSS}
 C {lab_pin.sym} 2520 5460 0 0 {name=l388 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5720 0 0 {name=MPPB7 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5720 0 0 {name=MPPB7 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5690 0 0 {name=l389 lab=VDD}
 C {lab_pin.sym} -20 5720 0 0 {name=l390 lab=B2}
 C {lab_pin.sym} 20 5750 0 0 {name=l391 lab=PB7}
 C {lab_pin.sym} 20 5720 0 0 {name=l392 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 5720 0 0 {name=MNPB7 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5720 0 0 {name=MNPB7 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 5690 0 0 {name=l393 lab=PB7}
 C {lab_pin.sym} 480 5720 0 0 {name=l394 lab=B2}
 C {lab_pin.sym} 520 5750 0 0 {name=l395 lab=VSS}
 C {lab_pin.sym} 520 5720 0 0 {name=l396 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5720 0 0 {name=MPLB7 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5720 0 0 {name=MPLB7 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 5690 0 0 {name=l397 lab=VDD}
 C {lab_pin.sym} 980 5720 0 0 {name=l398 lab=PB7}
 C {lab_pin.sym} 1020 5750 0 0 {name=l399 lab=RUN_B7}
 C {lab_pin.sym} 1020 5720 0 0 {name=l400 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5720 0 0 {name=MNLB7 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5720 0 0 {name=MNLB7 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5690 0 0 {name=l401 lab=RUN_B7}
 C {lab_pin.sym} 1480 5720 0 0 {name=l402 lab=PB7}
 C {lab_pin.sym} 1520 5750 0 0 {name=l403 lab=VSS}
 C {lab_pin.sym} 1520 5720 0 0 {name=l404 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5720 0 0 {name=MPPR8 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5720 0 0 {name=MPPR8 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5690 0 0 {name=l405 lab=VDD}
 C {lab_pin.sym} 1980 5720 0 0 {name=l406 lab=R2}
 C {lab_pin.sym} 2020 5750 0 0 {name=l407 lab=PR8}
 C {lab_pin.sym} 2020 5720 0 0 {name=l408 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5720 0 0 {name=MNPR8 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5720 0 0 {name=MNPR8 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 5690 0 0 {name=l409 lab=PR8}
 C {lab_pin.sym} 2480 5720 0 0 {name=l410 lab=R2}
 C {lab_pin.sym} 2520 5750 0 0 {name=l411 lab=VSS}
 C {lab_pin.sym} 2520 5720 0 0 {name=l412 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5980 0 0 {name=MPL8 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5980 0 0 {name=MPL8 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5950 0 0 {name=l413 lab=VDD}
 C {lab_pin.sym} -20 5980 0 0 {name=l414 lab=PR8}
 C {lab_pin.sym} 20 6010 0 0 {name=l415 lab=RUN8}
 C {lab_pin.sym} 20 5980 0 0 {name=l416 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 5980 0 0 {name=MNL8 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5980 0 0 {name=MNL8 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 5950 0 0 {name=l417 lab=RUN8}
 C {lab_pin.sym} 480 5980 0 0 {name=l418 lab=PR8}
 C {lab_pin.sym} 520 6010 0 0 {name=l419 lab=VSS}
 C {lab_pin.sym} 520 5980 0 0 {name=l420 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5980 0 0 {name=MPPB8 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5980 0 0 {name=MPPB8 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 5950 0 0 {name=l421 lab=VDD}
 C {lab_pin.sym} 980 5980 0 0 {name=l422 lab=B2}
 C {lab_pin.sym} 1020 6010 0 0 {name=l423 lab=PB8}
 C {lab_pin.sym} 1020 5980 0 0 {name=l424 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5980 0 0 {name=MNPB8 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5980 0 0 {name=MNPB8 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5950 0 0 {name=l425 lab=PB8}
 C {lab_pin.sym} 1480 5980 0 0 {name=l426 lab=B2}
 C {lab_pin.sym} 1520 6010 0 0 {name=l427 lab=VSS}
 C {lab_pin.sym} 1520 5980 0 0 {name=l428 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5980 0 0 {name=MPLB8 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5980 0 0 {name=MPLB8 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5950 0 0 {name=l429 lab=VDD}
 C {lab_pin.sym} 1980 5980 0 0 {name=l430 lab=PB8}
 C {lab_pin.sym} 2020 6010 0 0 {name=l431 lab=RUN_B8}
 C {lab_pin.sym} 2020 5980 0 0 {name=l432 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5980 0 0 {name=MNLB8 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5980 0 0 {name=MNLB8 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 5950 0 0 {name=l433 lab=RUN_B8}
 C {lab_pin.sym} 2480 5980 0 0 {name=l434 lab=PB8}
 C {lab_pin.sym} 2520 6010 0 0 {name=l435 lab=VSS}
@@ -609,7 +609,7 @@ C {lab_pin.sym} 1020 6470 0 0 {name=l445 lab=VDD}
 C {lab_pin.sym} 980 6500 0 0 {name=l446 lab=H1}
 C {lab_pin.sym} 1020 6530 0 0 {name=l447 lab=HOLD}
 C {lab_pin.sym} 1020 6500 0 0 {name=l448 lab=VDD}
-T {drives 72 tap buffer gates and their route} 1060 6460 0 0 0.2 0.2 {}
+T {drives 144 tap buffer gates (72 read, 72 balance) and their route, edge not critical} 1060 6460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 6500 0 0 {name=MNH2 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 6470 0 0 {name=l449 lab=HOLD}
 C {lab_pin.sym} 1480 6500 0 0 {name=l450 lab=H1}

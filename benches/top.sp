@@ -1,0 +1,342 @@
+LUZEM whole circuit, eight conversions across two clock periods
+* ------------------------------------------------------------------------------
+* top.sp  Whole circuit with its logic in d_cosim
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/tdc_line.sp
+.include $ROOT/spice/luzem_core.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ------------------------------------------------------------------------------
+* Schedule
+* ------------------------------------------------------------------------------
+
+* ARM every 11 cycles. The logic samples ARM at the clock edge after it and
+* raises ENABLE on the 7th edge after that one (E0), so E0 at the CLK pin is the
+* clock edge at 10.22 ns plus 11 ns per conversion. Stops are offsets from E0 at
+* the STOP pins. The second stop comes early right after the latest one, so a
+* stale B would show. Stops 3, 4, 6, 7 and 8 lie within 20 ps of an edge of the
+* A and B windows at typical (stop path 0.74 ns, CLK pin to tap 0 0.25 ns,
+* delta_0 16/64).
+.param e0first = 10.22n
+.param armstep = 11n
+.param stop1=2.25n stop2=0.40n stop3=0.99n stop4=1.25n
+.param stop5=1.53n stop6=1.75n stop7=1.99n stop8=0.53n
+.csparam e0_first = {e0first}
+.csparam e0_step = {armstep}
+
+* 250 mV differential, each leg between VDD and VDD - 125 mV
+.param swing = 0.125
+.param edge  = 40p
+
+* CONFIG is 0001 0000: ARM mode, ENABLE on E0, delta_0 16/64. delta_0 is the
+* counter latency (0.47 ns) less CLK pin to tap 0 (0.25 ns) less the lead of
+* STOPPED over the freeze (-0.03 ns), as a share of the period.
+
+* ------------------------------------------------------------------------------
+* Bridges
+* ------------------------------------------------------------------------------
+
+* The clock bridge carries the counter latency after the CLK pin, 470 ps at the
+* typical corner from the kit's sg13g2_stdcell_typ_1p20V_25C Liberty: clock to Q of
+* sg13g2_dfrbpq_1 (0.21 ns) behind a two-level sg13g2_buf_8 clock tree (0.26 ns).
+.model adc_clock adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=470p fall_delay=470p)
+.model adc       adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model dac       dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
+.model control   d_cosim(simulation="$ROOT/build/cosim/luzem_cosim.so" delay=1p)
+
+* ------------------------------------------------------------------------------
+* Supplies and sources
+* ------------------------------------------------------------------------------
+
+* vcore feeds the transistor blocks alone, so its current is the IP's
+vcore  vddc 0 {vdd}
+vdig   vddd 0 {vdd}
+vhigh  high 0 {vdd}
+vlow   low  0 0
+
+vclk   clk_src 0 pulse(0 {vdd} 0.2n {edge} {edge} 460p 1n)
+rclk   clk_src clk_in 50
+xclk   clk clk_in vddd 0 sg13g2_buf_8
+
+vreset reset_src 0 pwl(0 0 1.1n 0 1.14n {vdd})
+xreset reset_n reset_src vddd 0 sg13g2_buf_1
+varm   arm_src 0 pulse(0 {vdd} 3.2n {edge} {edge} 3n {armstep})
+xarm   arm arm_src vddd 0 sg13g2_buf_1
+
+* CML stop legs through 50 ohm
+vstopp stop_p_src 0 pwl(0 {vdd-swing}
++ {e0first+0*armstep+stop1} {vdd-swing} {e0first+0*armstep+stop1+edge} {vdd} {e0first+0*armstep+stop1+3n} {vdd} {e0first+0*armstep+stop1+3n+edge} {vdd-swing}
++ {e0first+1*armstep+stop2} {vdd-swing} {e0first+1*armstep+stop2+edge} {vdd} {e0first+1*armstep+stop2+3n} {vdd} {e0first+1*armstep+stop2+3n+edge} {vdd-swing}
++ {e0first+2*armstep+stop3} {vdd-swing} {e0first+2*armstep+stop3+edge} {vdd} {e0first+2*armstep+stop3+3n} {vdd} {e0first+2*armstep+stop3+3n+edge} {vdd-swing}
++ {e0first+3*armstep+stop4} {vdd-swing} {e0first+3*armstep+stop4+edge} {vdd} {e0first+3*armstep+stop4+3n} {vdd} {e0first+3*armstep+stop4+3n+edge} {vdd-swing}
++ {e0first+4*armstep+stop5} {vdd-swing} {e0first+4*armstep+stop5+edge} {vdd} {e0first+4*armstep+stop5+3n} {vdd} {e0first+4*armstep+stop5+3n+edge} {vdd-swing}
++ {e0first+5*armstep+stop6} {vdd-swing} {e0first+5*armstep+stop6+edge} {vdd} {e0first+5*armstep+stop6+3n} {vdd} {e0first+5*armstep+stop6+3n+edge} {vdd-swing}
++ {e0first+6*armstep+stop7} {vdd-swing} {e0first+6*armstep+stop7+edge} {vdd} {e0first+6*armstep+stop7+3n} {vdd} {e0first+6*armstep+stop7+3n+edge} {vdd-swing}
++ {e0first+7*armstep+stop8} {vdd-swing} {e0first+7*armstep+stop8+edge} {vdd} {e0first+7*armstep+stop8+3n} {vdd} {e0first+7*armstep+stop8+3n+edge} {vdd-swing}
++ )
+vstopn stop_n_src 0 pwl(0 {vdd}
++ {e0first+0*armstep+stop1} {vdd} {e0first+0*armstep+stop1+edge} {vdd-swing} {e0first+0*armstep+stop1+3n} {vdd-swing} {e0first+0*armstep+stop1+3n+edge} {vdd}
++ {e0first+1*armstep+stop2} {vdd} {e0first+1*armstep+stop2+edge} {vdd-swing} {e0first+1*armstep+stop2+3n} {vdd-swing} {e0first+1*armstep+stop2+3n+edge} {vdd}
++ {e0first+2*armstep+stop3} {vdd} {e0first+2*armstep+stop3+edge} {vdd-swing} {e0first+2*armstep+stop3+3n} {vdd-swing} {e0first+2*armstep+stop3+3n+edge} {vdd}
++ {e0first+3*armstep+stop4} {vdd} {e0first+3*armstep+stop4+edge} {vdd-swing} {e0first+3*armstep+stop4+3n} {vdd-swing} {e0first+3*armstep+stop4+3n+edge} {vdd}
++ {e0first+4*armstep+stop5} {vdd} {e0first+4*armstep+stop5+edge} {vdd-swing} {e0first+4*armstep+stop5+3n} {vdd-swing} {e0first+4*armstep+stop5+3n+edge} {vdd}
++ {e0first+5*armstep+stop6} {vdd} {e0first+5*armstep+stop6+edge} {vdd-swing} {e0first+5*armstep+stop6+3n} {vdd-swing} {e0first+5*armstep+stop6+3n+edge} {vdd}
++ {e0first+6*armstep+stop7} {vdd} {e0first+6*armstep+stop7+edge} {vdd-swing} {e0first+6*armstep+stop7+3n} {vdd-swing} {e0first+6*armstep+stop7+3n+edge} {vdd}
++ {e0first+7*armstep+stop8} {vdd} {e0first+7*armstep+stop8+edge} {vdd-swing} {e0first+7*armstep+stop8+3n} {vdd-swing} {e0first+7*armstep+stop8+3n+edge} {vdd}
++ )
+rstopp stop_p_src stop_p 50
+rstopn stop_n_src stop_n 50
+
+* 20 uA bias from a source of 1 Mohm output resistance
+ibias  vddd ibias 20u
+rbias  vddd ibias 1meg
+
+* ------------------------------------------------------------------------------
+* Analog core
+* ------------------------------------------------------------------------------
+
+xcore clk stop_p stop_n ibias enable
++ tap71 tap70 tap69 tap68 tap67 tap66 tap65 tap64 tap63 tap62 tap61 tap60 tap59 tap58 tap57 tap56
++ tap55 tap54 tap53 tap52 tap51 tap50 tap49 tap48 tap47 tap46 tap45 tap44 tap43 tap42 tap41 tap40
++ tap39 tap38 tap37 tap36 tap35 tap34 tap33 tap32 tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24
++ tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7
++ tap6 tap5 tap4 tap3 tap2 tap1 tap0
++ stopped vddc 0 luzem_core
+
+* TAP loads: the tap register's D pin (0.42/0.42 um gates in sg13g2_dfrbp_1) is
+* stood in for by the input of a kit sg13g2_inv_1 (0.74/1.12 um), which is
+* heavier, plus 5 fF of route. 72 whole flip-flops more than doubled the CPU
+* time of this bench (453 s against 204 s for 16 ns at slow_cold).
+xld0   ld0   tap0   vddd 0 sg13g2_inv_1
+xld1   ld1   tap1   vddd 0 sg13g2_inv_1
+xld2   ld2   tap2   vddd 0 sg13g2_inv_1
+xld3   ld3   tap3   vddd 0 sg13g2_inv_1
+xld4   ld4   tap4   vddd 0 sg13g2_inv_1
+xld5   ld5   tap5   vddd 0 sg13g2_inv_1
+xld6   ld6   tap6   vddd 0 sg13g2_inv_1
+xld7   ld7   tap7   vddd 0 sg13g2_inv_1
+xld8   ld8   tap8   vddd 0 sg13g2_inv_1
+xld9   ld9   tap9   vddd 0 sg13g2_inv_1
+xld10  ld10  tap10  vddd 0 sg13g2_inv_1
+xld11  ld11  tap11  vddd 0 sg13g2_inv_1
+xld12  ld12  tap12  vddd 0 sg13g2_inv_1
+xld13  ld13  tap13  vddd 0 sg13g2_inv_1
+xld14  ld14  tap14  vddd 0 sg13g2_inv_1
+xld15  ld15  tap15  vddd 0 sg13g2_inv_1
+xld16  ld16  tap16  vddd 0 sg13g2_inv_1
+xld17  ld17  tap17  vddd 0 sg13g2_inv_1
+xld18  ld18  tap18  vddd 0 sg13g2_inv_1
+xld19  ld19  tap19  vddd 0 sg13g2_inv_1
+xld20  ld20  tap20  vddd 0 sg13g2_inv_1
+xld21  ld21  tap21  vddd 0 sg13g2_inv_1
+xld22  ld22  tap22  vddd 0 sg13g2_inv_1
+xld23  ld23  tap23  vddd 0 sg13g2_inv_1
+xld24  ld24  tap24  vddd 0 sg13g2_inv_1
+xld25  ld25  tap25  vddd 0 sg13g2_inv_1
+xld26  ld26  tap26  vddd 0 sg13g2_inv_1
+xld27  ld27  tap27  vddd 0 sg13g2_inv_1
+xld28  ld28  tap28  vddd 0 sg13g2_inv_1
+xld29  ld29  tap29  vddd 0 sg13g2_inv_1
+xld30  ld30  tap30  vddd 0 sg13g2_inv_1
+xld31  ld31  tap31  vddd 0 sg13g2_inv_1
+xld32  ld32  tap32  vddd 0 sg13g2_inv_1
+xld33  ld33  tap33  vddd 0 sg13g2_inv_1
+xld34  ld34  tap34  vddd 0 sg13g2_inv_1
+xld35  ld35  tap35  vddd 0 sg13g2_inv_1
+xld36  ld36  tap36  vddd 0 sg13g2_inv_1
+xld37  ld37  tap37  vddd 0 sg13g2_inv_1
+xld38  ld38  tap38  vddd 0 sg13g2_inv_1
+xld39  ld39  tap39  vddd 0 sg13g2_inv_1
+xld40  ld40  tap40  vddd 0 sg13g2_inv_1
+xld41  ld41  tap41  vddd 0 sg13g2_inv_1
+xld42  ld42  tap42  vddd 0 sg13g2_inv_1
+xld43  ld43  tap43  vddd 0 sg13g2_inv_1
+xld44  ld44  tap44  vddd 0 sg13g2_inv_1
+xld45  ld45  tap45  vddd 0 sg13g2_inv_1
+xld46  ld46  tap46  vddd 0 sg13g2_inv_1
+xld47  ld47  tap47  vddd 0 sg13g2_inv_1
+xld48  ld48  tap48  vddd 0 sg13g2_inv_1
+xld49  ld49  tap49  vddd 0 sg13g2_inv_1
+xld50  ld50  tap50  vddd 0 sg13g2_inv_1
+xld51  ld51  tap51  vddd 0 sg13g2_inv_1
+xld52  ld52  tap52  vddd 0 sg13g2_inv_1
+xld53  ld53  tap53  vddd 0 sg13g2_inv_1
+xld54  ld54  tap54  vddd 0 sg13g2_inv_1
+xld55  ld55  tap55  vddd 0 sg13g2_inv_1
+xld56  ld56  tap56  vddd 0 sg13g2_inv_1
+xld57  ld57  tap57  vddd 0 sg13g2_inv_1
+xld58  ld58  tap58  vddd 0 sg13g2_inv_1
+xld59  ld59  tap59  vddd 0 sg13g2_inv_1
+xld60  ld60  tap60  vddd 0 sg13g2_inv_1
+xld61  ld61  tap61  vddd 0 sg13g2_inv_1
+xld62  ld62  tap62  vddd 0 sg13g2_inv_1
+xld63  ld63  tap63  vddd 0 sg13g2_inv_1
+xld64  ld64  tap64  vddd 0 sg13g2_inv_1
+xld65  ld65  tap65  vddd 0 sg13g2_inv_1
+xld66  ld66  tap66  vddd 0 sg13g2_inv_1
+xld67  ld67  tap67  vddd 0 sg13g2_inv_1
+xld68  ld68  tap68  vddd 0 sg13g2_inv_1
+xld69  ld69  tap69  vddd 0 sg13g2_inv_1
+xld70  ld70  tap70  vddd 0 sg13g2_inv_1
+xld71  ld71  tap71  vddd 0 sg13g2_inv_1
+xrt0   tap0 0 cparasitic C=5f
+xrt1   tap1 0 cparasitic C=5f
+xrt2   tap2 0 cparasitic C=5f
+xrt3   tap3 0 cparasitic C=5f
+xrt4   tap4 0 cparasitic C=5f
+xrt5   tap5 0 cparasitic C=5f
+xrt6   tap6 0 cparasitic C=5f
+xrt7   tap7 0 cparasitic C=5f
+xrt8   tap8 0 cparasitic C=5f
+xrt9   tap9 0 cparasitic C=5f
+xrt10  tap10 0 cparasitic C=5f
+xrt11  tap11 0 cparasitic C=5f
+xrt12  tap12 0 cparasitic C=5f
+xrt13  tap13 0 cparasitic C=5f
+xrt14  tap14 0 cparasitic C=5f
+xrt15  tap15 0 cparasitic C=5f
+xrt16  tap16 0 cparasitic C=5f
+xrt17  tap17 0 cparasitic C=5f
+xrt18  tap18 0 cparasitic C=5f
+xrt19  tap19 0 cparasitic C=5f
+xrt20  tap20 0 cparasitic C=5f
+xrt21  tap21 0 cparasitic C=5f
+xrt22  tap22 0 cparasitic C=5f
+xrt23  tap23 0 cparasitic C=5f
+xrt24  tap24 0 cparasitic C=5f
+xrt25  tap25 0 cparasitic C=5f
+xrt26  tap26 0 cparasitic C=5f
+xrt27  tap27 0 cparasitic C=5f
+xrt28  tap28 0 cparasitic C=5f
+xrt29  tap29 0 cparasitic C=5f
+xrt30  tap30 0 cparasitic C=5f
+xrt31  tap31 0 cparasitic C=5f
+xrt32  tap32 0 cparasitic C=5f
+xrt33  tap33 0 cparasitic C=5f
+xrt34  tap34 0 cparasitic C=5f
+xrt35  tap35 0 cparasitic C=5f
+xrt36  tap36 0 cparasitic C=5f
+xrt37  tap37 0 cparasitic C=5f
+xrt38  tap38 0 cparasitic C=5f
+xrt39  tap39 0 cparasitic C=5f
+xrt40  tap40 0 cparasitic C=5f
+xrt41  tap41 0 cparasitic C=5f
+xrt42  tap42 0 cparasitic C=5f
+xrt43  tap43 0 cparasitic C=5f
+xrt44  tap44 0 cparasitic C=5f
+xrt45  tap45 0 cparasitic C=5f
+xrt46  tap46 0 cparasitic C=5f
+xrt47  tap47 0 cparasitic C=5f
+xrt48  tap48 0 cparasitic C=5f
+xrt49  tap49 0 cparasitic C=5f
+xrt50  tap50 0 cparasitic C=5f
+xrt51  tap51 0 cparasitic C=5f
+xrt52  tap52 0 cparasitic C=5f
+xrt53  tap53 0 cparasitic C=5f
+xrt54  tap54 0 cparasitic C=5f
+xrt55  tap55 0 cparasitic C=5f
+xrt56  tap56 0 cparasitic C=5f
+xrt57  tap57 0 cparasitic C=5f
+xrt58  tap58 0 cparasitic C=5f
+xrt59  tap59 0 cparasitic C=5f
+xrt60  tap60 0 cparasitic C=5f
+xrt61  tap61 0 cparasitic C=5f
+xrt62  tap62 0 cparasitic C=5f
+xrt63  tap63 0 cparasitic C=5f
+xrt64  tap64 0 cparasitic C=5f
+xrt65  tap65 0 cparasitic C=5f
+xrt66  tap66 0 cparasitic C=5f
+xrt67  tap67 0 cparasitic C=5f
+xrt68  tap68 0 cparasitic C=5f
+xrt69  tap69 0 cparasitic C=5f
+xrt70  tap70 0 cparasitic C=5f
+xrt71  tap71 0 cparasitic C=5f
+
+* STOPPED clocks the capture registers: one clock pin and 20 fF of route
+xffstop qs qns stopped low high vddd 0 sg13g2_dfrbp_1
+xrtstop stopped 0 cparasitic C=20f
+
+* ------------------------------------------------------------------------------
+* Logic
+* ------------------------------------------------------------------------------
+
+aclk  [clk] [dclk] adc_clock
+ain   [reset_n arm low low low high low low low low stopped]
++     [dreset_n darm dcfg7 dcfg6 dcfg5 dcfg4 dcfg3 dcfg2 dcfg1 dcfg0 dstopped] adc
+atap  [
++ tap71 tap70 tap69 tap68 tap67 tap66 tap65 tap64 tap63 tap62 tap61 tap60 tap59 tap58 tap57 tap56
++ tap55 tap54 tap53 tap52 tap51 tap50 tap49 tap48 tap47 tap46 tap45 tap44 tap43 tap42 tap41 tap40
++ tap39 tap38 tap37 tap36 tap35 tap34 tap33 tap32 tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24
++ tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7
++ tap6 tap5 tap4 tap3 tap2 tap1 tap0
++     ]
++     [
++ dtap71 dtap70 dtap69 dtap68 dtap67 dtap66 dtap65 dtap64 dtap63 dtap62 dtap61 dtap60 dtap59 dtap58
++ dtap57 dtap56 dtap55 dtap54 dtap53 dtap52 dtap51 dtap50 dtap49 dtap48 dtap47 dtap46 dtap45 dtap44
++ dtap43 dtap42 dtap41 dtap40 dtap39 dtap38 dtap37 dtap36 dtap35 dtap34 dtap33 dtap32 dtap31 dtap30
++ dtap29 dtap28 dtap27 dtap26 dtap25 dtap24 dtap23 dtap22 dtap21 dtap20 dtap19 dtap18 dtap17 dtap16
++ dtap15 dtap14 dtap13 dtap12 dtap11 dtap10 dtap9 dtap8 dtap7 dtap6 dtap5 dtap4 dtap3 dtap2 dtap1
++ dtap0
++     ] adc
+
+acontrol [dclk dreset_n darm dcfg7 dcfg6 dcfg5 dcfg4 dcfg3 dcfg2 dcfg1 dcfg0 dstopped
++ dtap71 dtap70 dtap69 dtap68 dtap67 dtap66 dtap65 dtap64 dtap63 dtap62 dtap61 dtap60 dtap59 dtap58
++ dtap57 dtap56 dtap55 dtap54 dtap53 dtap52 dtap51 dtap50 dtap49 dtap48 dtap47 dtap46 dtap45 dtap44
++ dtap43 dtap42 dtap41 dtap40 dtap39 dtap38 dtap37 dtap36 dtap35 dtap34 dtap33 dtap32 dtap31 dtap30
++ dtap29 dtap28 dtap27 dtap26 dtap25 dtap24 dtap23 dtap22 dtap21 dtap20 dtap19 dtap18 dtap17 dtap16
++ dtap15 dtap14 dtap13 dtap12 dtap11 dtap10 dtap9 dtap8 dtap7 dtap6 dtap5 dtap4 dtap3 dtap2 dtap1
++ dtap0
++        ]
++        [denable dsclk dsdo dframe dvalid
++ dres15 dres14 dres13 dres12 dres11 dres10 dres9 dres8 dres7 dres6 dres5 dres4 dres3 dres2 dres1
++ dres0
++        ] control
+
+aenable [denable] [enable_drive] dac
+xenable enable enable_drive vddd 0 sg13g2_buf_2
+xrten   enable 0 cparasitic C=10f
+
+* ------------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------------
+
+* The default reltol of 1e-3 took a quarter less CPU time than 1e-4 on 16 ns
+* at slow_cold, and the figures here rest on edges, not on millivolts.
+.option reltol=1e-3
+
+.control
+set num_threads=1
+save i(vcore) v(vddc) v(enable) v(stopped)
+tran 5p 112n
+
+eprvcd dvalid dstopped denable
++ dres15 dres14 dres13 dres12 dres11 dres10 dres9 dres8 dres7 dres6 dres5 dres4 dres3 dres2 dres1 dres0
++ dtap71 dtap70 dtap69 dtap68 dtap67 dtap66 dtap65 dtap64 dtap63 dtap62 dtap61 dtap60 dtap59 dtap58 dtap57 dtap56 dtap55 dtap54 dtap53 dtap52 dtap51 dtap50 dtap49 dtap48 dtap47 dtap46 dtap45 dtap44 dtap43 dtap42 dtap41 dtap40 dtap39 dtap38 dtap37 dtap36 dtap35 dtap34 dtap33 dtap32 dtap31 dtap30 dtap29 dtap28 dtap27 dtap26 dtap25 dtap24 dtap23 dtap22 dtap21 dtap20 dtap19 dtap18 dtap17 dtap16 dtap15 dtap14 dtap13 dtap12 dtap11 dtap10 dtap9 dtap8 dtap7 dtap6 dtap5 dtap4 dtap3 dtap2 dtap1 dtap0 > codes.vcd
+
+* supply current from E0 at the CLK pin to STOPPED, worst conversion
+let vhalf = v(vddc)[0]/2
+let idd_worst = 0
+let conversion = 1
+while conversion le 8
+  let e0_at = e0_first + (conversion - 1)*e0_step
+  meas tran enable_at when v(enable)=$&vhalf rise=$&conversion td=5n
+  meas tran stopped_at when v(stopped)=$&vhalf rise=$&conversion td=5n
+  meas tran current avg i(vcore) from=$&e0_at to=$&stopped_at
+  let idd = -current*1e3
+  echo conversion $&conversion e0 $&e0_at enable $&enable_at stopped $&stopped_at idd_ma $&idd
+  let lag = enable_at - e0_at
+  if lag lt 0 or lag gt 1e-9
+    echo ENABLE rose $&lag s after the scheduled E0, so the schedule is off
+    quit 1
+  end
+  if idd gt idd_worst
+    let idd_worst = idd
+  end
+  unlet enable_at stopped_at current
+  let conversion = conversion + 1
+end
+echo idd_ma = $&idd_worst
+.endc
+
+.end
