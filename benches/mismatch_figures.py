@@ -199,7 +199,11 @@ def figures(vectors, vdd):
             rise_b = first_after(crossings(time, run_b, half, True), stop)
             freeze[stop_index, leaf] = (fall + rise_b) / 2
             rises.append(first_after(crossings(time, run, 0.1 * vdd, True), fall))
-        release[stop_index] = min(rises)
+        hold = vector(vectors, "v(hold)")
+        hold_high = first_after(crossings(time, hold, 0.9 * vdd, True), stop)
+        hold_falls = crossings(time, hold, 0.9 * vdd, False)
+        hold_low = first_after(hold_falls, hold_high) if np.any(hold_falls > hold_high) else np.inf
+        release[stop_index] = min(min(rises), hold_low)
     # freeze offsets from the first stop, which follows a long clear as in use
     offsets = freeze[0] - stops[0]
 
@@ -226,14 +230,12 @@ def figures(vectors, vdd):
     mean_bin = float(np.mean(results["rise"]))
     half_period = int(round(period / 2 / mean_bin))
 
-    # frozen words, read just before the line runs again
+    # frozen words, read before the line runs again or HOLD falls
     counts, unresolved, codes = [], [], []
     for stop_index in range(STOPS):
         read = release[stop_index] - 10e-12
         if read <= np.max(freeze[stop_index]):
             raise MeasureError(f"stop {stop_index}: released before it froze")
-        if value_at(time, vector(vectors, "v(hold)"), read) < 0.9 * vdd:
-            raise MeasureError(f"stop {stop_index}: HOLD is low when TAP is read")
         levels = np.array([value_at(time, vector(vectors, f"v(tap{tap})"), read)
                            for tap in range(72)])
         bits = levels > half

@@ -181,11 +181,26 @@ def test_missing_stop_fails():
         mf.figures(vectors, VDD)
 
 
-def test_hold_low_at_read_fails():
+def test_hold_that_never_rises_fails():
     vectors = bench_vectors(uniform(), uniform(), LEAF_SKEW, CLEAN_WORDS)
     vectors["v(hold)"] = np.where(vectors["time"] > 10 * NS, 0.0, vectors["v(hold)"])
     with pytest.raises(mf.MeasureError):
         mf.figures(vectors, VDD)
+
+
+def test_word_read_before_hold_falls():
+    # HOLD falls 50 ps before RUN rises, and TAP follows it down.
+    words = list(CLEAN_WORDS)
+    vectors = bench_vectors(uniform(), uniform(), LEAF_SKEW, words)
+    time = vectors["time"]
+    holds = [t + 0.6 * NS for t in STOP_TIMES]
+    vectors["v(hold)"] = VDD * square(time, holds, [t + 1.45 * NS for t in STOP_TIMES])
+    for tap in range(72):
+        on = [t + 0.7 * NS for index, t in enumerate(STOP_TIMES) if words[index][tap]]
+        off = [t + 1.46 * NS for index, t in enumerate(STOP_TIMES) if words[index][tap]]
+        vectors[f"v(tap{tap})"] = VDD * square(time, on, off)
+    result = mf.figures(vectors, VDD)
+    assert result["counts"] == [1] * 8
 
 
 def test_missing_vector_fails():

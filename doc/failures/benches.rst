@@ -145,7 +145,17 @@ the first freeze comes before the edge reaches the far taps, so it failed with
 "edge lost between taps". It now stops once the edge covers one period. A
 test with rails that stop moving covers it.
 
-3.5 Other traps
+3.5 HOLD falls before RUN rises
+-------------------------------
+
+With the stop tree of widened drivers, HOLD falls about 0.1 ns before RUN rises
+after each clear (slow_hot, no mismatch models), and TAP follows HOLD down. The
+script read the word 10 ps before RUN rose and found HOLD at 0.91 V, so it
+failed. It now reads 10 ps before the earlier of RUN rising through 10% and
+HOLD falling through 90%, and gives ``edges`` 1 and ``dnl_lsb`` 0.010 on that
+run. Note that HOLD then takes about 0.5 ns to rise from 0.47 V to 1.0 V.
+
+3.6 Other traps
 ---------------
 
 - In an ngspice ``let``, ``<`` and ``>`` redirect output to a file, so a
