@@ -1,0 +1,769 @@
+=======================
+LUZEM design failures
+=======================
+
+Each design failure met while building the first cut is noted below with its cause and its
+fix. Figures come from the schematic, at the corner and in the bench named with them.
+
+1. Delay cell, tap buffer and line
+==================================
+
+1.1 Scope
+---------
+
+These notes cover the latching delay cell, the tap buffer and the 75-cell line.
+Sizing attempts 2.1 to 2.7 were run on a scratch chain of nine cells (clock from
+kit inverters, RUN and RUN_B from two sg13g2_inv_16 cells, taps on both rails)
+outside signoff, with the kit models at the named corner. The balance point was
+found by bisection on the stop time and 1 mV was converted to time with the
+running differential slope. Section 3 holds the runs of the committed benches.
+
+1.2 Sizing attempts
+-------------------
+
+The attempts below are listed in the order they were run. Widths are in um,
+forward inverters as NMOS/PMOS, and every device has the minimum length.
+
+1.2.1 Stacked inverter with a plain CMOS latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Forward inverters 0.5/1.0 with their own 2.0 header and 1.0 footer, a CMOS
+latch of 0.5/0.3 with a 1.0 footer and 0.6 header, and kit sg13g2_nand2_1 cells
+as tap loads. The bin was 155 ps at slow_hot. At slow_cold the latch settled at
+0.55 V on both rails and was still 60 mV apart after 1.7 ns. The cause is the
+one the plan predicted: Vtn + abs(Vtp) is above the supply at slow_cold, so a
+CMOS latch held at mid-rail is below threshold. The kit NAND input (about 2.5 fF
+on each rail) also doubled the bin. The tap buffer was replaced by a minimum
+NAND and inverter of its own.
+
+1.2.2 Common-mode kick from RUN_B
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Equal capacitors of 2 fF and 4 fF from RUN_B to both rails lifted the common
+mode to 0.93 V at stop, but the NMOS pair then pulled both rails down together
+and the difference shrank from 45 mV to 20 mV within 300 ps. Neither case
+resolved within 1 ns at slow_cold. A single kick gives a gain of only about
+(Vov0/Vov)^2 while the common mode falls to threshold, after which the pair is
+below threshold again. The kick was dropped in favour of a static pull-up.
+
+1.2.3 Pull-up bias too strong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two PMOS pull-ups gated by RUN (0.6 each) hold the metastable point where the
+NMOS pair has overdrive. With a 0.5 NMOS pair the point sat at 0.91 V, where the
+pull-ups in triode out-conduct the pair and nothing regenerates. With a 1.0
+pair it sat at 0.85 V and the difference grew by only 3x in 350 ps.
+
+1.2.4 Pull-up 0.3, NMOS pair 1.0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The metastable point moved to 0.74 V and the tap resolved in 477 ps and 499 ps
+(slow_cold, 1 mV either side). The regeneration time constant was about 60 ps.
+With a shared header and footer (4.0 and 2.0) the bin was 119 ps at slow_hot.
+
+1.2.5 Pull-up 0.6, NMOS pair 2.0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Resolve 308 ps and 322 ps at slow_cold, the closest to the latch row of any
+attempt, but the bin rose to 168 ps to 182 ps at slow_hot.
+
+1.2.6 Limit of the forward path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the latch and tap buffers removed, a plain inverter chain (0.5/1.0, no
+header or footer) gave 42 ps to 44 ps at slow_hot. A 4.0 header and 2.0 footer
+on each inverter raised it to 52 ps, one shared 4.0 header and 2.0 footer for
+both inverters to 47.5 ps, and a shared 8.0 and 4.0 to 45.6 ps. A capacitor of
+up to 100 fF on the shared nodes gave less than 1 ps. Only one of the two
+inverters rises at a time, so a shared header serves it at twice the width
+for the same area, and the cell uses one header and one footer.
+
+1.2.7 First committed sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Forward inverters 2.0/3.0 (two fingers), shared 6.0 header and 4.0 footer, NMOS
+pair 1.0 with a 2.0 footer, PMOS pair 0.15 with a 0.3 header, and 0.3 pull-ups.
+The scratch chain gave a bin of 68 ps at slow_hot (52 ps with the latch
+removed) and a resolve of 885 ps on one side at slow_cold, the other side not
+resolved within 1 ns. The delay spread from slow_hot to fast_cold is 2.36 on the cell bench. The bin
+misses the 50 ps row and the 42 ps to 46 ps
+target, and the resolve misses the 300 ps row. Every larger latch that was
+tried traded bin for resolve at about the same product, so the rows cannot
+both be met by sizing this topology. This sizing favours the bin, because a
+line longer than four periods breaks the flush and the encoder, while a slow
+latch still resolves before TAP is registered two cycles after the stop.
+
+1.2.8 Separate latch footers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempts 2.8 to 2.12 were run on a second scratch chain of nine cells and one
+load cell, clocked by the start converter, with tap buffers on both rails of
+every cell and RUN and RUN_B from sg13g2_inv_16 drivers. The balance point was
+found in 15 bisection steps to within 10 fs. Unless stated, the forward path
+is that of 2.7.
+
+The shared node LF of 2.7 floats while running, so the two latch NMOS form a
+series path between the rails whenever both gates are high. Giving each latch
+NMOS its own footer removed that path but changed the bin at slow_hot by less
+than 0.5 ps (73.6 ps against 73.7 ps with the 1.0 pair, 84.2 ps against
+84.6 ps with a 2.0 pair). The bridge was therefore not the loss. Holding LF at
+VDD while running was not tried, because the latch NMOS whose gate is high
+would then conduct from VDD into the low rail in every static state.
+
+1.2.9 Header and footer of the forward path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the latch removed, the forward path of 2.7 gave 53.8 ps at slow_hot, so
+the 50 ps row was already missed before any latch load. Widening the shared
+header and footer to 12.0 and 8.0 gave 46.4 ps, and 24.0 and 16.0 gave
+42.7 ps, while a wider forward PMOS did not help (56.3 ps with 4.0 and the 2.7
+header). Moving the RUN devices next to the rail, one pair per inverter, gave
+93 ps to 101 ps because their drains load the rail, and was dropped. The header and footer
+are now 12.0 and 8.0, a compromise with the RUN and RUN_B load.
+
+1.2.10 Latch switch at the drain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A latch NMOS that conducts while running has its channel at the potential of
+the rail it drains, so its gate capacitance sits between the two rails, which
+swing in opposite directions. With the source of each latch NMOS on VSS and a
+switch on RUN_B between the rail and the latch drain, the gate loads the line
+to ground instead. With the 12.0 and 8.0 header and footer at slow_hot, the
+1.0 pair without the PMOS pair added 8.1 ps with a 1.0 drain switch (55.3 ps)
+and 14.5 ps with separate footers (61.7 ps), and a 2.0 pair with a 2.0 switch
+added 13.0 ps. The latch PMOS pair is switched the same way.
+
+1.2.11 Regeneration with the drain switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below use the 12.0 and 8.0 header and footer and the drain switch.
+The bin is at slow_hot, the resolve at slow_cold for 1 mV either side, and the
+stopped current is the supply current of one resolved cell at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS pair and switch
+     - Pull-ups
+     - PMOS pair
+     - Bin (ps)
+     - Resolve (ps)
+     - Stopped (uA)
+   * - 1.0, shared footer (2.7)
+     - 0.3
+     - 0.15
+     - 63.7 (slow_cold)
+     - 829 and 949
+     - 39
+   * - 2.0
+     - 0.6
+     - none
+     - 60.2
+     - 562 and 625
+     - 74
+   * - 2.0
+     - 0.6, L 0.3
+     - none
+     - 61.4 (slow_cold)
+     - 741 and 891
+     - 41
+   * - 2.0, header 9.0 and 6.0
+     - 0.6
+     - none
+     - 64.8 (slow_cold)
+     - 556 and 602
+     - 74
+   * - 2.5
+     - 0.5
+     - none
+     - 64.3 (slow_cold)
+     - 567 and 667
+     - 62
+   * - 2.0
+     - 0.6
+     - 0.15
+     - 62.8 (slow_cold)
+     - 582 and 640
+     - 74
+   * - 3.0
+     - 0.9
+     - none
+     - 68.3
+     - 431 and 464
+     - 111
+   * - 3.0
+     - 0.6
+     - 0.15
+     - 69.3 (slow_cold)
+     - 506 and 589
+     - 74
+
+The waveforms show where the time goes. At the RUN edge the tap is still
+moving, and the differential keeps falling toward zero for about 200 ps after
+it. The forward device that is on ties each rail to the floating VH or VL
+node, whose charge carries the transition on after the header and footer are
+off, and whose capacitance the latch must then move with the rail. The
+differential then grows by about 2.7 times every 50 ps from the metastable
+point near 0.73 V, and the low rail settles last, against the pull-up, at
+0.07 V. A wider header stores more charge on VH, so the bin and the resolve
+still trade against each other, now at a better product than in 2.7. The
+pull-ups on the low rails draw the stopped current, which rises with their
+width. With the 3.0 pair, 0.6 pull-ups draw 216 uA a cell at fast_cold, and
+0.9 pull-ups 319 uA (section 3).
+
+1.2.12 Committed sizing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Forward inverters 2.0/3.0 with a shared 12.0 header and 8.0 footer, a latch
+NMOS pair of 3.0 with 3.0 drain switches on RUN_B, a latch PMOS pair of 0.15
+with 0.3 drain switches on RUN, and 0.9 pull-ups on RUN. The minimum PMOS pair
+is kept, so that the latch is a pair of cross-coupled inverters, at a cost of
+about 1.4 ps of bin and 20 ps of resolve. This sizing favours the resolve,
+which missed its row by a factor of 2.7 in 2.7, over the bin, which moves from
+74.1 ps to 69.7 ps on the cell bench. Both rows stay unmet. The line spans
+more than four clock periods at slow_hot, as it did with 2.7.
+
+Each cell now loads RUN_B with 18 um of gate and RUN with 10.4 um, against
+8 um and 4.9 um in 2.7, so the leaf drivers of the stop tree carry about
+twice the load they were sized for.
+
+1.3 Bench runs
+--------------
+
+The committed benches gave the figures below for the sizing of 2.12, each run
+through signoff at one corner. The cell bench places one cell between line
+neighbours, with RUN and RUN_B each from two sg13g2_inv_16 in parallel, which
+stand for one leaf driver of the stop tree. The cell current is the running
+supply current of one cell, and the stopped current is that of one resolved
+cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - CPU time
+   * - cell
+     - typical
+     - bin 44.2 ps, resolve 343 ps, 51.1 uA a cell, 193 uA stopped
+     - 3.2 min
+   * - cell
+     - slow_cold
+     - bin 70.0 ps, resolve 454 ps, 44.9 uA a cell, 114 uA stopped
+     - 3.3 min
+   * - cell
+     - slow_hot
+     - bin 69.7 ps, resolve 502 ps, 44.7 uA a cell, 111 uA stopped
+     - 3.3 min
+   * - cell
+     - fast_cold
+     - bin 29.6 ps, resolve 301 ps, 58.3 uA a cell, 319 uA stopped
+     - 3.1 min
+   * - line
+     - typical
+     - span 3.21 ns, bin 45.2 ps, line current 4.11 mA
+     - 6.9 min
+   * - line
+     - slow_hot
+     - span 5.08 ns, bin 71.5 ps, line current 3.10 mA
+     - 6.7 min
+   * - line
+     - fast_cold
+     - span 2.15 ns, bin 30.2 ps, line current 4.70 mA
+     - 7.5 min
+
+The delay spread from slow_hot to fast_cold is 2.35 on the cell bench and 2.37
+on the line. The bin
+misses the 50 ps row at slow_hot by 21.5 ps and the resolve misses the 300 ps
+row at slow_cold by 154 ps, so both stand as unmet with these figures. The
+line bin is 1.8 ps above the cell bench because the line adds 0.5 fF of wire
+to every rail. The line current at typical is within the 4.3 mA budget. Note
+that the resolve at slow_hot (502 ps) is longer than at slow_cold, and that
+the stopped current of the 75 cells is about 8.5 mA at slow_cold and 24 mA at
+fast_cold, so the line should not be left stopped longer than the readout of
+TAP needs.
+
+The sizing of 2.7 gave the figures below on the same benches, with RUN and
+RUN_B from one sg13g2_inv_16 each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - CPU time
+   * - cell
+     - typical
+     - bin 46.9 ps, 46.6 uA a cell (run stopped by the fault in 3.1)
+     - 45 s before the bisection
+   * - cell
+     - slow_cold
+     - bin 74.8 ps, resolve 824 ps, 41 uA a cell
+     - 3.9 min
+   * - cell
+     - slow_hot
+     - bin 74.1 ps, resolve 900 ps, 41 uA a cell
+     - 4.0 min
+   * - cell
+     - fast_cold
+     - bin 31.4 ps, resolve 423 ps, 53 uA a cell
+     - 3.2 min
+   * - line
+     - slow_hot
+     - span 5.11 ns, bin 72.0 ps, line current 2.72 mA
+     - 8.6 min
+   * - line
+     - fast_cold
+     - span 2.13 ns, bin 30.0 ps
+     - 9.7 min
+
+1.3.1 Bisection lost its resolution
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cell run at slow_cold failed with "bisection did not converge". An
+ngspice vector passed through a control variable (``$&``) keeps six digits, so
+a stop time near 3 ns moved in 1 fs steps at best and the bracket could not
+narrow below the 9 fs check. The stop time is now a base, set once, plus a
+small offset that carries the bisection, and both the cell and latch benches
+use it.
+
+1.3.2 Bin gradient along the line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sizing of 2.7 the line bin at slow_hot fell from 76.7 ps over taps 0
+to 8 to 69.0 ps over taps 56 to 64 on rising edges. Taps 64 to 71 read
+53.9 ps, but that step
+compares a rising edge on OUT_P with one on OUT_N, and the two rails had drifted
+about 100 ps apart. The low pulse on the OUT_P rail widened from 515 ps at
+tap 0 to 593 ps at tap 64. The same step with both edges averaged gives
+68.1 ps, so the tail dummy was not the cause. With the sizing of 2.12 the first
+and last steps read 71.6 ps and 71.3 ps, and the low pulse stays between 505 ps
+and 515 ps. The drift went with the floating shared nodes LF and LH of 2.7,
+which are gone, so the tail dummy is left as it was. The line bench now prints
+the first and last steps with both edges (bin_head_ps and bin_tail_ps).
+
+2. Latch and mismatch benches
+=============================
+
+2.1 Benches
+-----------
+
+The latch bench stops the running line with the real stop tree and finds, by
+bisection on the stop time, the balance point of tap 0 (cell 2, even) and tap 1
+(cell 3, odd) on the second clock edge. The running line sets the common mode
+at which the rails cross. The stop is then moved by 1 mV either side, converted
+to time with the running differential slope, and the time from the RUN0 edge to
+both rails within 10% of the supply is printed as ``resolve_ps``, the worse of
+the four. A bisection that ends wider than a quarter of 1 mV, or a 1 mV run that
+resolves to the wrong side, fails the run.
+
+The mismatch bench drives the line from the start converter and the stop tree,
+with a kit flip-flop D input and 3 fF of route on every TAP, and stops it eight
+times, 2.5 periods apart. ``benches/mismatch_figures.py`` reads the waveforms and
+prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Figure
+     - What it covers
+   * - ``edges``
+     - For each stop, the rising-edge matches of the encoder (three-tap majority,
+       then taps 1,1,0,0 from tap 0 upwards) within half a period of the newest
+       one, read from TAP just before the line is released. The count furthest
+       from 1 is printed.
+   * - ``dnl_lsb``
+     - Worst of abs(bin/mean - 1) over the bins of one clock period from tap 0,
+       for the rising and the falling clock edge. Each bin is the difference of
+       the rail crossing times of two taps in the running line, less the
+       difference of their freeze times (mean of the RUN fall and RUN_B rise of
+       their leaf, from the first stop).
+
+The DNL figure leaves out the offset of each tap latch, the tap buffer and the
+capture flip-flop. It holds the mismatch of the cells and the skew of the RUN
+leaves, but not the RC of a leaf strap, which the schematic does not have.
+The edge count is read within one period of the freeze, while the logic
+registers TAP two cycles after the stop, so it is the harder case.
+
+2.2 Bench runs
+--------------
+
+The runs below used the schematic netlists of the cells. The cell column names
+the delay cell, either the first sizing (NMOS latch pair 1 um with a 2 um
+footer) or the second (stacked 3 um NMOS pair switched by RUN_B, 12 um header,
+8 um footer). The seed 1 run with the second cell used the stop tree as it
+stood before its drivers were widened. CPU time is that of one ngspice process
+on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Cell
+     - Figures
+     - CPU time
+   * - latch
+     - slow_cold
+     - second
+     - ``resolve_ps`` 461.5 (tap 0 at -1 and +1 mV: 419.6 and 461.5, tap 1:
+       411.4 and 453.3). Rails cross at 0.50 V (tap 0) and 0.62 V (tap 1).
+     - 29.7 min
+   * - mismatch, seed 1
+     - slow_hot
+     - first
+     - ``edges`` 1, ``dnl_lsb`` 0.075 (falling edge 0.048), bin 75.6 ps over 14
+       bins, RUN leaf skew 1.1 ps, no tap between 10% and 90% at the read
+     - 17.3 min
+   * - mismatch, seed 1
+     - slow_hot
+     - second
+     - ``edges`` 1, ``dnl_lsb`` 0.036 (rising edge 0.025), bin 71.7 ps over 14
+       bins, RUN leaf skew 1.8 ps, no tap between 10% and 90% at the read
+     - 22.2 min
+   * - mismatch, no mismatch models
+     - slow_hot
+     - second
+     - ``edges`` 1, ``dnl_lsb`` 0.010 (falling edge 0.010), bin 71.5 ps over 14
+       bins, RUN leaf skew 2.5 ps, no tap between 10% and 90% at the read
+     - 13.0 min
+
+The latch row (at most 300 ps) is missed by 162 ps. Both taps balance 21.3 ps
+before the stop that lands RUN0 on the crossing, and 1 mV is 35 fs to 37 fs of
+stop time, so each bisection took 15 steps.
+
+2.3 Failures
+------------
+
+2.3.1 Latch bench run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first latch bench followed taps 36 and 37 on the first clock edge, with two
+runs to measure the crossing and the tree delay, two runs to check the bracket,
+14 bisection steps and two 1 mV runs per tap, each about 4 ns long. Its first
+3.5 ns run took 4.4 min of CPU at slow_cold, so the bench would have taken about
+2.5 h. It now measures taps 0 and 1 on the second edge (runs of 2.2 ns to 2.8 ns
+in place of 4.6 ns), takes the crossings and the tree delay from one run, knows
+the bracket ends from the sign of the running slope, and proves convergence
+with the two 1 mV runs instead of two bracket runs. Only taps 0 and 1 drive a
+flip-flop. The other taps carry 4.5 fF of kit capacitor, which halves the time of
+each run. The whole bench took 29.7 min at slow_cold. The line with its tree
+runs at 35 s to 49 s of CPU per simulated ns with 72 flip-flop loads, and at
+about 22 s with two, against the 12 s of the plan.
+
+2.3.2 Stop placed by the tree delay from the wrong node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch bench, before and after the change of 3.1, placed the stop with the
+delay from the STOP net to RUN0
+(539 ps at slow_cold), but moved the stop source, which lies a kit buffer
+earlier. The RUN0 edge then came 120 ps late and the bracket missed the balance
+point. The delay is now taken from the source (665 ps). A scan of the stop time
+also showed that the cell keeps switching after RUN0 falls, so the bracket
+reaches from 120 ps before to 60 ps after the stop that lands RUN0 on the
+crossing.
+
+2.3.3 ENABLE pulse too short for the stop latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mismatch run with ENABLE low for 0.2 ns between stops never cleared the stop
+latch (slow_hot, tree alone and whole line). QB rose to 0.17 V only. With 0.55 ns
+RUN came back, but HOLD stayed above 0.75 V, and the next stop set 80 ps early
+from a half-cleared latch. The tree alone at slow_hot and slow_cold showed that
+HOLD needs about 0.8 ns of ENABLE low, that RUN returns about 0.95 ns after
+ENABLE falls, and that a stop less than about 0.3 ns after ENABLE rises sets up
+to 0.19 ns late. With a set time of 0.66 ns from the stop source, stops 1.5
+periods apart leave no room for a full clear and a clean set, so the stops are
+2.5 periods apart, which keeps the two clock phases. ENABLE is low from 0.75 ns
+to 1.55 ns after each stop. In the whole-line run of seed 1 at slow_hot every
+stop then set in 652 ps to 656 ps and RUN stayed low for 1.03 ns, close to one
+period, so the clock record in the line keeps its phase across the freezes.
+
+2.3.4 Edge lost beyond one period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first measurement script followed each edge through all 40 saved taps, but
+the first freeze comes before the edge reaches the far taps, so it failed with
+"edge lost between taps". It now stops once the edge covers one period. A
+test with rails that stop moving covers it.
+
+2.3.5 HOLD falls before RUN rises
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the stop tree of widened drivers, HOLD falls about 0.1 ns before RUN rises
+after each clear (slow_hot, no mismatch models), and TAP follows HOLD down. The
+script read the word 10 ps before RUN rose and found HOLD at 0.91 V, so it
+failed. It now reads 10 ps before the earlier of RUN rising through 10% and
+HOLD falling through 90%, and gives ``edges`` 1 and ``dnl_lsb`` 0.010 on that
+run. Note that HOLD then takes about 0.5 ns to rise from 0.47 V to 1.0 V.
+
+2.3.6 Other traps
+~~~~~~~~~~~~~~~~~
+
+- In an ngspice ``let``, ``<`` and ``>`` redirect output to a file, so a
+  comparison must be written with ``lt`` and ``gt``. In ``if`` and ``while``
+  they work.
+- ``signoff sim`` on a bench whose rows have samples starts every sample at
+  once, and ``--samples 1`` is refused. One sample was run from the deck that
+  signoff writes, by hand, to keep to two ngspice processes.
+
+3. Stop comparator and stop tree
+================================
+
+3.1 Mirror load on the input pair
+---------------------------------
+
+The first comparator was the usual two-stage form, an NMOS pair with a PMOS
+current-mirror load (16/0.3 um diode) followed by a PMOS common-source stage.
+At the 150 mV input common mode (VDD - 37.5 mV) the diode held the pair drains
+about 0.6 V below VDD, so the pair sat in triode at every corner (Vds 0.10 V
+against Vdsat 0.19 V at typical, in an operating-point run of the comparator
+alone). The output stage never switched in the transient. The pair now has
+PMOS triode loads with their gates at VSS. The balanced drop is 0.20 V at
+typical and 0.29 V at slow_cold, and the pair keeps Vds 0.40 V against Vdsat
+0.13 V at slow_cold.
+
+3.2 Slow second stage behind the triode loads
+---------------------------------------------
+
+A mirror-loaded second stage of 40 uA behind the triode loads had to swing its
+output node from VDD down to the PMOS threshold before the output stage moved.
+The comparator alone gave delays of 330 to 375 ps and a walk of 45 ps at
+typical.
+The second stage now has diode loads with small swings, and a PMOS mirror pair
+with an NMOS mirror drives F with push-pull current. The decision is then taken
+at the balance of two mirrored currents, which tracks the differential zero
+crossing.
+
+3.3 Diode loads with triode shunts on the input pair
+----------------------------------------------------
+
+Diode loads shunted by triode PMOS on the input pair either left the pair in
+triode at slow_cold (Vds 0.04 to 0.16 V against Vdsat 0.16 to 0.21 V, for
+shunts of 0.3 to 0.7 um), or with a 1 um shunt left 34 nA in the diode at
+typical, so F stayed at VDD. This form was dropped for item 2.
+
+3.4 Delay that depends on the idle time
+---------------------------------------
+
+With the diode loads of the second stage fully steered, the idle diode and the
+NMOS mirror node H drifted towards the rails for nanoseconds. The first stop
+after the operating point came 80 ps later than the same amplitude 0.7 ns after
+a falling edge (404 against 323 ps at slow_cold), and the full-steered input
+node fell to 0.32 V. A 5 uA keep-alive current on each diode and a PMOS diode
+clamp on each input drain were added. The first and the later 400 mV stops now
+agree within 2.5 ps at every corner.
+
+3.5 Input load width against the corners
+----------------------------------------
+
+The triode load sets the first-stage gain, which is highest at slow_cold and
+lowest at fast_cold. With 0.8 um loads the second-stage tail was squeezed at
+the slow corners (walk 245 ps at slow_cold), and with 1.2 um loads and an 8 um
+pair the gain at fast_cold was too low (walk 23 ps). A 60 uA second stage gave
+a walk of 18 ps at slow_hot on the comparator alone, and 40 uA gave 13 ps with
+less current, so the second stage is 40 uA.
+
+On the full bench the comparator output inverter, loaded by the tree input,
+added 10 ps of walk at fast_cold (22.5 ps). F now drives a 1 um inverter and
+two more stages. The estimated wire loads then raised the walk at slow_hot to
+20.8 ps with a 12 um pair and 1.1 um loads. A 16 um pair with 1.2 um loads
+gives 16.0 ps at slow_hot and 15.6 ps at fast_cold. Widening the bias unit to
+2 um, for a lower tail Vdsat, made slow_hot worse (21.5 against 18.7 ps on the
+comparator alone) and was not kept.
+
+Note that the second-stage tail (MT2) sits at the edge of saturation at
+slow_hot (Vds 0.21 V against Vdsat 0.22 V), and the second-stage pair at
+fast_cold (Vds 0.13 V against 0.14 V), both at balance. Their cost is inside
+the walk figures.
+
+3.6 RUN edge rate
+-----------------
+
+The first tree drove each leaf with one 6/3 um inverter from the trunk. In this
+kit an inverter with a fanout of four takes about 57 ps at typical, and the
+tree bench gave RUN edges of 150 ps (10 to 90%) at typical. Each leaf now has
+a pre-driver (24/15 um) and a 40/25 um driver, with a 60/42 um trunk. The worst
+edge is 39.6 ps at slow_hot against 40 ps, so there is little margin. The
+leaf load is still the 6 fF a cell estimate.
+
+3.7 Slow clear
+--------------
+
+With a 0.5 um clear PMOS on QB, QB rose 600 ps after ENABLE fell at slow_hot,
+because QB carries the whole split load. The tree bench then found the latch
+still set 1.06 ns after ENABLE fell (three latch errors). The clear PMOS is
+now 2 um.
+
+3.8 RUN against RUN_B skew
+--------------------------
+
+After the cross-coupled pair aligns the first stages, the RUN chain has two
+falling (NMOS) transitions and the RUN_B chain two rising (PMOS) ones. With a
+P/N ratio of 2 everywhere, RUN arrived 13 ps after RUN_B at slow_hot. Widening
+the trunk and leaf NMOS overshot to RUN 7 ps early. The trunk NMOS alone is now
+42 um, and the skew over all 18 leaf nodes is 1.2 to 3.9 ps over the corners.
+Note that widening the first stages to 20/12 um put 39 ps between X and Y,
+which the cross-coupled pair could not absorb (skew 40 ps), so the split and
+first stages keep their sizes.
+
+3.9 Bench traps
+---------------
+
+Three traps of the ngspice control language were met in the tree bench:
+
+- `>` and `<` inside `let` are taken as output redirection, so the latch checks
+  use `gt` and `lt`.
+- `e` is the constant 2.718, so a vector named `e` reads as that constant.
+- A measure in a loop keeps the vector of the previous pass when it fails, so
+  each pass removes its measures with `unlet`.
+
+The comparator bench first ended 0.8 ns after its last stop. At slow_hot the
+stop to RUN delay is about 1 ns, so that stop was missed and signoff voided the
+run. The transient now runs to 23.5 ns.
+
+4. Start converter and conversion logic
+=======================================
+
+4.1 Start converter skew, first sizing
+--------------------------------------
+
+The first sizing had a 0.6 um pass gate (NMOS and PMOS) against a first
+inverter of 0.6/1.2 um, with keepers of 0.3/0.6 um. The pass gate was too weak
+to pull B up, so CLK_N fell late. The start bench gave a rising-edge skew of
+-11.6 ps at typical, -19.5 ps at slow_hot and -22.5 ps at slow_cold, against
+3 ps. The pass gate PMOS was widened to 1.3 um and the first inverter PMOS to
+1.35 um to balance the falling edge, and both keeper pairs were strengthened
+(0.5/1.0 um on A and B, 0.4/0.8 um on the outputs). The worst skew is now
+0.74 ps, at slow_cold.
+
+4.2 Measures in a signoff deck
+------------------------------
+
+Derived figures written as `.meas tran NAME param='...'` lines failed in ngspice
+45 with "insertnumber: fails" under `signoff sim start`, and the batch run
+repeated the transient after the control block. The measures were moved into
+the control block with `meas` and `let`, the threshold taken from the supply
+vector, and the block ends with `quit`. A missing crossing leaves its vector
+undefined, so the derived lines fail the run rather than print a stale value.
+
+4.3 d_cosim output delay
+------------------------
+
+The first co-simulation run put every ENABLE edge one clock cycle late (ENABLE
+fell at edge n + 4 after ARM, against n + 3 in Icarus). An event print of the
+clock, ARM and ENABLE showed that each output change followed its clock edge
+by exactly 1 ns, which is the default output delay of d_cosim. The model line
+now sets `delay=1p`, and cosim_smoke then gives ENABLE at n + 3 and E0 at n + 7.
+
+4.4 Wide ports in vlnggen
+-------------------------
+
+`make cosim` first failed in g++ with "VL_DATA was not declared" on the 84-bit
+input. Verilator declares a port wider than 64 bits as a word array, which the
+header parser of vlnggen does not cover, and its shim sets a bit with a shift
+of a 32-bit int, so any port wider than 32 bits would be garbled even where it
+compiles. luzem_cosim takes din[83:0] as three ports of 20, 32 and 32 bits in
+that order, which vlnggen lists in declaration order, so the SPICE node list is
+unchanged. tests/logic/cosim_bus.sp proves the order with a walking one.
+
+4.5 Two Verilator libraries in one run
+--------------------------------------
+
+A bus check placed in cosim_smoke beside luzem_control crashed ngspice (exit
+code -11) while the second library was set up. Both libraries define the same
+class and entry points, so the second one binds to the first. The bus check
+runs in its own deck (`make cosim-bus`).
+
+4.6 Counters released by ENABLE
+-------------------------------
+
+With A and B held at 0 while ENABLE was low, ENABLE rising on E0 made A miss
+E0, while ENABLE rising half a cycle earlier did not. In the rising setting
+the stop sweep case1_enable_rise gave 43 words of 60 with COARSE one low, and
+case1_enable_fall gave none. A is now released by its own flip-flop one cycle
+before E0 and B by a falling-edge copy of it half a cycle before E0, in both
+settings, and both sweeps pass.
+
+4.7 Counter choice for delta_0 above T/4
+----------------------------------------
+
+The window rule of the plan (A where the phase lies between delta_0 + T/4 and
+delta_0 + 3T/4, otherwise B plus one where B had not counted that period)
+does not wrap at the period. With a 45 ps bin, the delta_0 sweep failed from
+delta_0 = 33/64 upwards, with 1 to 34 wrong words per 40 stops (34 at 63/64),
+and the falling-edge setting failed 8 of 40 at 42/64 and 30 of 40 at 63/64.
+The encoder now reads the counter whose change lies farther from the stop,
+modulo the period, and corrects it to the count of the FINE edge. Every code
+from 0 to 63 in steps of 3 passes.
+
+4.8 Duty cycle and the half period
+----------------------------------
+
+A phase taken from the half period between the newest edges carries the duty
+error of CLK. With the window rule on the half period, the 45% and 55% duty
+runs with 200 ps of latency error failed 1 to 3 words of 100 in four of eight
+cases, and the distance rule on the half period alone failed in five. The
+encoder now takes the period from a second edge where the line holds one,
+keeps the last such figure for conversions where it does not, and reads an edge
+at tap k as k - 0.5 bins old. All eight cases pass.
+
+4.9 Overrun marker order
+------------------------
+
+The continuous test with serial readout failed at frame 14, where a word
+stood before the overrun marker that should have preceded it. A word that
+arrived when the FIFO had just freed a slot was written ahead of the marker.
+The marker now goes in first, and a word arriving in the same slot is counted
+as lost in the next marker.
+
+5. Whole circuit
+================
+
+5.1 CPU time of the whole-circuit bench
+---------------------------------------
+
+The first top bench loaded every TAP net with a whole sg13g2_dfrbp_1, ran at a
+reltol of 1e-4 and armed a conversion every 12 cycles to 122 ns. The timed run
+at slow_cold reached 78 ns after 37 minutes of CPU time (29 s per simulated ns)
+and was stopped, because the whole run would have taken about an hour against
+a 40-minute bench limit. On a 16 ns piece of the same run at slow_cold, the 72
+load flip-flops took 453 s against 204 s with kit sg13g2_inv_1 inputs as the
+loads, and reltol 1e-3 took 342 s against 453 s. The bench now loads each TAP
+with a kit sg13g2_inv_1 input (heavier than the flip-flop's D pin), runs at the
+default reltol, arms every 11 cycles and ends at 112 ns.
+
+5.2 Per-conversion bin estimate
+-------------------------------
+
+The first judge of the top bench scaled each code by a bin taken from that
+conversion's newest rising and falling edge alone. The half period is then
+whole taps, 10 or 11 at typical, so the bin moved by 10% from one conversion to
+the next, and the offset of interval against stop spread over 83 ps in the
+first typical run. The bin now comes from every edge in each TAP word and is
+averaged over the run, and the spread fell to 63 ps on the same record.
+
+5.3 Supply current window
+-------------------------
+
+The first top bench averaged the core current from the ENABLE edge at the core,
+which lags E0 at the CLK pin by the counter latency and the output cell (about
+0.62 ns at typical). For a stop 0.40 ns after E0 that window was 0.56 ns long,
+and the stop path's own charge gave 8.8 mA. E0 is the clock edge at the CLK
+pin, so the window now starts there, and the bench fails if ENABLE does not
+rise within 1 ns after the scheduled E0.
+
+5.4 Stop tree against the real cell load
+----------------------------------------
+
+The stop tree was first sized for 6 fF of gate a cell on RUN and RUN_B. The
+delay cell has 18 um of gate on RUN_B and 10.4 um on RUN (28 fF and 17 fF at
+1.57 fF/um, from a charge run at typical). With those loads the tree bench gave
+56 ps edges and 13 ps of skew at typical. Doubling the leaf drivers and
+pre-drivers gave 39 ps edges but 23 ps of skew, because the RUN_B trunk rises
+through its PMOS into twice the pre-driver gate. The RUN_B trunk PMOS was
+widened from 60 um to 96 um, which gave 36 ps and 3.1 ps at typical and 57.5 ps
+and 5.8 ps at slow_hot, where the edge still misses the 40 ps target.

@@ -34,7 +34,27 @@ STOP_P/N ──> stop_comparator ──> stop_tree (edge latch, tapered fanout) 
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists of the cells, with the kit's `cparasitic` wire
+estimates, in the run named beside it. No block is drawn yet, so no figure is from an extracted layout, and
+the real-number model is not built yet. The CI run is `signoff run signoff/luzem.toml` inside `.ci/run` on a fresh clone of commit d897512 (68 minutes on 8 cores). Its mismatch post script was then corrected (commit 11401cc) and rerun by hand on that run's waveforms, which gives the mismatch figures below.
+
+| Row | Limit | Corner | Figure | Status | Run |
+|---|---|---|---|---|---|
+| line_span | at least 1.10 ns | fast_cold | 2.147 ns | met | CI run of d897512 |
+| mean_bin | at most 50 ps | slow_hot | 71.5 ps | missed | CI run of d897512 |
+| latch_resolve | at most 300 ps | slow_cold | 461.5 ps with the earlier stop tree; no figure with the widened tree | missed | latch bench by hand, then CI run of d897512 |
+| mismatch_edges | exactly 1, 8 samples | slow_hot, slow_cold | 1 in all 8 slow_hot samples and in the 7 slow_cold samples that ran; slow_cold sample 6 fails its operating point | open | CI run of d897512, post script of 11401cc |
+| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.031 to 0.058 LSB in the 15 samples that ran; slow_cold sample 6 fails its operating point | open | CI run of d897512, post script of 11401cc |
+| comparator_walk | at most 30 ps | every corner | 6.8 (typical), 15.9 (slow_hot), 9.2 (slow_cold), 15.6 ps (fast_cold) | met | CI run of d897512 |
+| function_typical | 0 bad conversions | typical | 0 | met | signoff sim, b4bed99; CI run of d897512 |
+| function_corners | 0 bad conversions | every corner | 0 at every corner | met | signoff sim, b4bed99; CI run of d897512 |
+| supply_current | at most 6 mA | typical | 6.70 mA | missed | signoff sim, b4bed99; CI run of d897512 |
+| review_cases_logic (project row) | 0 failures | RTL | 0 of 41 runs | met | CI run of d897512 |
+| logic_reset | 0 unknown outputs | RTL | 0 | met | CI run of d897512 |
+| precision, model_agreement, logic_bench, flow rows |  |  | not built | pending |  |
+
+Misses and unbuilt parts stand in `signoff/pending` with their reasons. The design failures met on the way
+are in `doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 ## 3. Use
 
