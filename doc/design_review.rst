@@ -32,7 +32,8 @@ fails in some use) or minor.
        every transition of the running line.
      - blocking
      - The cross-coupled pair is powered only after the stop, by its own header and footer, and regenerates
-       from a point where its devices have overdrive (see the datasheet of ``delay_cell``).
+       from a point where its devices have overdrive: RUN-gated pull-ups hold the balance point near 0.7 V,
+       where the NMOS pair conducts at slow_cold (``doc/failures.rst``, section 1).
      - ``cell`` bench (make cell), ``latch`` bench (latch_resolve), ``line`` bench (mean_bin, line_span)
    * - 2
      - Counters at 1 GHz miss setup at the slow Liberty corner with a 5% derate: B as a falling-edge copy of A
@@ -80,9 +81,10 @@ fails in some use) or minor.
      - The CPU time was not met: a 100 ns whole-circuit run takes 20 to 33 minutes, and the whole check 50 to
        60 minutes on 8 cores.
      - serious
-     - One whole-circuit run at slow_cold is timed first. Conversions are armed back to back. Long benches set
+     - One whole-circuit run at slow_cold was timed first (19 min 55 s for 112 ns). The top bench arms a
+       conversion every 11 cycles, so its E0 times are known in advance. Long benches set
        ``minutes``.
-     - CI run time, recorded in section 3
+     - CI run time (68 min on 8 cores), not yet within the 30-minute aim
    * - 9
      - The bin window rests on the delay spread between slow_hot and fast_cold. Above 2.71, a 42 ps bin
        fails line_span.
