@@ -6,7 +6,7 @@ SHELL    := bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS    := delay_cell tap_buffer start_converter stop_comparator stop_tree
+CELLS    := delay_cell segment_gate tap_buffer start_converter stop_comparator stop_tree
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists
@@ -31,9 +31,12 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: build demo signoff tests test
 build: netlists cosim
 
-# whole circuit at typical, eight codes
+# whole circuit at typical, eight conversions and the rows they hold
 demo: build
-	signoff sim signoff/luzem.toml top --corner typical | grep -E 'conversion|bad_conversions|idd_ma'
+	@echo "whole circuit at typical: about 20 minutes of one core"
+	@signoff sim signoff/luzem.toml top --corner typical > build/demo.log 2>&1 || { tail -20 build/demo.log; exit 1; }
+	@python3 benches/demo_report.py build/demo.log
+	@echo "run folder: build/signoff/luzem.sim.top/spec/top/typical"
 
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \

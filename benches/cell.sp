@@ -3,7 +3,6 @@ LUZEM single delay cell bench
 * cell.sp  single delay cell, bin and latch resolve
 * ------------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period = 1n
 .param tbase  = 20n

@@ -3,7 +3,6 @@ LUZEM stop comparator walk bench
 * comparator.sp  stop comparator walk into the stop tree
 * ------------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and sources

@@ -3,7 +3,6 @@ LUZEM control co-simulation smoke test
 * cosim_smoke.sp  luzem_control in d_cosim against kit cells
 * ------------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
 * Bridges

@@ -3,7 +3,6 @@ LUZEM latch regeneration bench
 * latch.sp  tap regeneration from 1 mV off balance
 * ------------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/tdc_line.sp
 
 .param period = 1n

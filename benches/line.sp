@@ -3,7 +3,6 @@ LUZEM delay line bench
 * line.sp  line span, mean bin and running current
 * ------------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/tdc_line.sp
 
 .param period = 1n
@@ -52,151 +51,82 @@ xline  clk_p clk_n run8 run7 run6 run5 run4 run3 run2 run1 run0 run_b8 run_b7 ru
 * Tap loads
 * ------------------------------------------------------------------------------
 
-* Each TAP drives a flip-flop D input (clock held low) and about 20 um of route.
-xff0   q0   qn0   0 tap0   vdd vdd 0 sg13g2_dfrbp_1
-xff1   q1   qn1   0 tap1   vdd vdd 0 sg13g2_dfrbp_1
-xff2   q2   qn2   0 tap2   vdd vdd 0 sg13g2_dfrbp_1
-xff3   q3   qn3   0 tap3   vdd vdd 0 sg13g2_dfrbp_1
-xff4   q4   qn4   0 tap4   vdd vdd 0 sg13g2_dfrbp_1
-xff5   q5   qn5   0 tap5   vdd vdd 0 sg13g2_dfrbp_1
-xff6   q6   qn6   0 tap6   vdd vdd 0 sg13g2_dfrbp_1
-xff7   q7   qn7   0 tap7   vdd vdd 0 sg13g2_dfrbp_1
-xff8   q8   qn8   0 tap8   vdd vdd 0 sg13g2_dfrbp_1
-xff9   q9   qn9   0 tap9   vdd vdd 0 sg13g2_dfrbp_1
-xff10  q10  qn10  0 tap10  vdd vdd 0 sg13g2_dfrbp_1
-xff11  q11  qn11  0 tap11  vdd vdd 0 sg13g2_dfrbp_1
-xff12  q12  qn12  0 tap12  vdd vdd 0 sg13g2_dfrbp_1
-xff13  q13  qn13  0 tap13  vdd vdd 0 sg13g2_dfrbp_1
-xff14  q14  qn14  0 tap14  vdd vdd 0 sg13g2_dfrbp_1
-xff15  q15  qn15  0 tap15  vdd vdd 0 sg13g2_dfrbp_1
-xff16  q16  qn16  0 tap16  vdd vdd 0 sg13g2_dfrbp_1
-xff17  q17  qn17  0 tap17  vdd vdd 0 sg13g2_dfrbp_1
-xff18  q18  qn18  0 tap18  vdd vdd 0 sg13g2_dfrbp_1
-xff19  q19  qn19  0 tap19  vdd vdd 0 sg13g2_dfrbp_1
-xff20  q20  qn20  0 tap20  vdd vdd 0 sg13g2_dfrbp_1
-xff21  q21  qn21  0 tap21  vdd vdd 0 sg13g2_dfrbp_1
-xff22  q22  qn22  0 tap22  vdd vdd 0 sg13g2_dfrbp_1
-xff23  q23  qn23  0 tap23  vdd vdd 0 sg13g2_dfrbp_1
-xff24  q24  qn24  0 tap24  vdd vdd 0 sg13g2_dfrbp_1
-xff25  q25  qn25  0 tap25  vdd vdd 0 sg13g2_dfrbp_1
-xff26  q26  qn26  0 tap26  vdd vdd 0 sg13g2_dfrbp_1
-xff27  q27  qn27  0 tap27  vdd vdd 0 sg13g2_dfrbp_1
-xff28  q28  qn28  0 tap28  vdd vdd 0 sg13g2_dfrbp_1
-xff29  q29  qn29  0 tap29  vdd vdd 0 sg13g2_dfrbp_1
-xff30  q30  qn30  0 tap30  vdd vdd 0 sg13g2_dfrbp_1
-xff31  q31  qn31  0 tap31  vdd vdd 0 sg13g2_dfrbp_1
-xff32  q32  qn32  0 tap32  vdd vdd 0 sg13g2_dfrbp_1
-xff33  q33  qn33  0 tap33  vdd vdd 0 sg13g2_dfrbp_1
-xff34  q34  qn34  0 tap34  vdd vdd 0 sg13g2_dfrbp_1
-xff35  q35  qn35  0 tap35  vdd vdd 0 sg13g2_dfrbp_1
-xff36  q36  qn36  0 tap36  vdd vdd 0 sg13g2_dfrbp_1
-xff37  q37  qn37  0 tap37  vdd vdd 0 sg13g2_dfrbp_1
-xff38  q38  qn38  0 tap38  vdd vdd 0 sg13g2_dfrbp_1
-xff39  q39  qn39  0 tap39  vdd vdd 0 sg13g2_dfrbp_1
-xff40  q40  qn40  0 tap40  vdd vdd 0 sg13g2_dfrbp_1
-xff41  q41  qn41  0 tap41  vdd vdd 0 sg13g2_dfrbp_1
-xff42  q42  qn42  0 tap42  vdd vdd 0 sg13g2_dfrbp_1
-xff43  q43  qn43  0 tap43  vdd vdd 0 sg13g2_dfrbp_1
-xff44  q44  qn44  0 tap44  vdd vdd 0 sg13g2_dfrbp_1
-xff45  q45  qn45  0 tap45  vdd vdd 0 sg13g2_dfrbp_1
-xff46  q46  qn46  0 tap46  vdd vdd 0 sg13g2_dfrbp_1
-xff47  q47  qn47  0 tap47  vdd vdd 0 sg13g2_dfrbp_1
-xff48  q48  qn48  0 tap48  vdd vdd 0 sg13g2_dfrbp_1
-xff49  q49  qn49  0 tap49  vdd vdd 0 sg13g2_dfrbp_1
-xff50  q50  qn50  0 tap50  vdd vdd 0 sg13g2_dfrbp_1
-xff51  q51  qn51  0 tap51  vdd vdd 0 sg13g2_dfrbp_1
-xff52  q52  qn52  0 tap52  vdd vdd 0 sg13g2_dfrbp_1
-xff53  q53  qn53  0 tap53  vdd vdd 0 sg13g2_dfrbp_1
-xff54  q54  qn54  0 tap54  vdd vdd 0 sg13g2_dfrbp_1
-xff55  q55  qn55  0 tap55  vdd vdd 0 sg13g2_dfrbp_1
-xff56  q56  qn56  0 tap56  vdd vdd 0 sg13g2_dfrbp_1
-xff57  q57  qn57  0 tap57  vdd vdd 0 sg13g2_dfrbp_1
-xff58  q58  qn58  0 tap58  vdd vdd 0 sg13g2_dfrbp_1
-xff59  q59  qn59  0 tap59  vdd vdd 0 sg13g2_dfrbp_1
-xff60  q60  qn60  0 tap60  vdd vdd 0 sg13g2_dfrbp_1
-xff61  q61  qn61  0 tap61  vdd vdd 0 sg13g2_dfrbp_1
-xff62  q62  qn62  0 tap62  vdd vdd 0 sg13g2_dfrbp_1
-xff63  q63  qn63  0 tap63  vdd vdd 0 sg13g2_dfrbp_1
-xff64  q64  qn64  0 tap64  vdd vdd 0 sg13g2_dfrbp_1
-xff65  q65  qn65  0 tap65  vdd vdd 0 sg13g2_dfrbp_1
-xff66  q66  qn66  0 tap66  vdd vdd 0 sg13g2_dfrbp_1
-xff67  q67  qn67  0 tap67  vdd vdd 0 sg13g2_dfrbp_1
-xff68  q68  qn68  0 tap68  vdd vdd 0 sg13g2_dfrbp_1
-xff69  q69  qn69  0 tap69  vdd vdd 0 sg13g2_dfrbp_1
-xff70  q70  qn70  0 tap70  vdd vdd 0 sg13g2_dfrbp_1
-xff71  q71  qn71  0 tap71  vdd vdd 0 sg13g2_dfrbp_1
-xrt0   tap0   0 cparasitic C=3f
-xrt1   tap1   0 cparasitic C=3f
-xrt2   tap2   0 cparasitic C=3f
-xrt3   tap3   0 cparasitic C=3f
-xrt4   tap4   0 cparasitic C=3f
-xrt5   tap5   0 cparasitic C=3f
-xrt6   tap6   0 cparasitic C=3f
-xrt7   tap7   0 cparasitic C=3f
-xrt8   tap8   0 cparasitic C=3f
-xrt9   tap9   0 cparasitic C=3f
-xrt10  tap10  0 cparasitic C=3f
-xrt11  tap11  0 cparasitic C=3f
-xrt12  tap12  0 cparasitic C=3f
-xrt13  tap13  0 cparasitic C=3f
-xrt14  tap14  0 cparasitic C=3f
-xrt15  tap15  0 cparasitic C=3f
-xrt16  tap16  0 cparasitic C=3f
-xrt17  tap17  0 cparasitic C=3f
-xrt18  tap18  0 cparasitic C=3f
-xrt19  tap19  0 cparasitic C=3f
-xrt20  tap20  0 cparasitic C=3f
-xrt21  tap21  0 cparasitic C=3f
-xrt22  tap22  0 cparasitic C=3f
-xrt23  tap23  0 cparasitic C=3f
-xrt24  tap24  0 cparasitic C=3f
-xrt25  tap25  0 cparasitic C=3f
-xrt26  tap26  0 cparasitic C=3f
-xrt27  tap27  0 cparasitic C=3f
-xrt28  tap28  0 cparasitic C=3f
-xrt29  tap29  0 cparasitic C=3f
-xrt30  tap30  0 cparasitic C=3f
-xrt31  tap31  0 cparasitic C=3f
-xrt32  tap32  0 cparasitic C=3f
-xrt33  tap33  0 cparasitic C=3f
-xrt34  tap34  0 cparasitic C=3f
-xrt35  tap35  0 cparasitic C=3f
-xrt36  tap36  0 cparasitic C=3f
-xrt37  tap37  0 cparasitic C=3f
-xrt38  tap38  0 cparasitic C=3f
-xrt39  tap39  0 cparasitic C=3f
-xrt40  tap40  0 cparasitic C=3f
-xrt41  tap41  0 cparasitic C=3f
-xrt42  tap42  0 cparasitic C=3f
-xrt43  tap43  0 cparasitic C=3f
-xrt44  tap44  0 cparasitic C=3f
-xrt45  tap45  0 cparasitic C=3f
-xrt46  tap46  0 cparasitic C=3f
-xrt47  tap47  0 cparasitic C=3f
-xrt48  tap48  0 cparasitic C=3f
-xrt49  tap49  0 cparasitic C=3f
-xrt50  tap50  0 cparasitic C=3f
-xrt51  tap51  0 cparasitic C=3f
-xrt52  tap52  0 cparasitic C=3f
-xrt53  tap53  0 cparasitic C=3f
-xrt54  tap54  0 cparasitic C=3f
-xrt55  tap55  0 cparasitic C=3f
-xrt56  tap56  0 cparasitic C=3f
-xrt57  tap57  0 cparasitic C=3f
-xrt58  tap58  0 cparasitic C=3f
-xrt59  tap59  0 cparasitic C=3f
-xrt60  tap60  0 cparasitic C=3f
-xrt61  tap61  0 cparasitic C=3f
-xrt62  tap62  0 cparasitic C=3f
-xrt63  tap63  0 cparasitic C=3f
-xrt64  tap64  0 cparasitic C=3f
-xrt65  tap65  0 cparasitic C=3f
-xrt66  tap66  0 cparasitic C=3f
-xrt67  tap67  0 cparasitic C=3f
-xrt68  tap68  0 cparasitic C=3f
-xrt69  tap69  0 cparasitic C=3f
-xrt70  tap70  0 cparasitic C=3f
-xrt71  tap71  0 cparasitic C=3f
+* Each TAP drives a flip-flop D input and about 20 um of route, taken as 1.5 fF
+* of D pin (kit Liberty) and 3 fF. The tap buffers hold their outputs while the
+* line runs, so a capacitor serves as well as the flip-flop here and costs less
+* time.
+xrt0   tap0   0 cparasitic C=4.5f
+xrt1   tap1   0 cparasitic C=4.5f
+xrt2   tap2   0 cparasitic C=4.5f
+xrt3   tap3   0 cparasitic C=4.5f
+xrt4   tap4   0 cparasitic C=4.5f
+xrt5   tap5   0 cparasitic C=4.5f
+xrt6   tap6   0 cparasitic C=4.5f
+xrt7   tap7   0 cparasitic C=4.5f
+xrt8   tap8   0 cparasitic C=4.5f
+xrt9   tap9   0 cparasitic C=4.5f
+xrt10  tap10  0 cparasitic C=4.5f
+xrt11  tap11  0 cparasitic C=4.5f
+xrt12  tap12  0 cparasitic C=4.5f
+xrt13  tap13  0 cparasitic C=4.5f
+xrt14  tap14  0 cparasitic C=4.5f
+xrt15  tap15  0 cparasitic C=4.5f
+xrt16  tap16  0 cparasitic C=4.5f
+xrt17  tap17  0 cparasitic C=4.5f
+xrt18  tap18  0 cparasitic C=4.5f
+xrt19  tap19  0 cparasitic C=4.5f
+xrt20  tap20  0 cparasitic C=4.5f
+xrt21  tap21  0 cparasitic C=4.5f
+xrt22  tap22  0 cparasitic C=4.5f
+xrt23  tap23  0 cparasitic C=4.5f
+xrt24  tap24  0 cparasitic C=4.5f
+xrt25  tap25  0 cparasitic C=4.5f
+xrt26  tap26  0 cparasitic C=4.5f
+xrt27  tap27  0 cparasitic C=4.5f
+xrt28  tap28  0 cparasitic C=4.5f
+xrt29  tap29  0 cparasitic C=4.5f
+xrt30  tap30  0 cparasitic C=4.5f
+xrt31  tap31  0 cparasitic C=4.5f
+xrt32  tap32  0 cparasitic C=4.5f
+xrt33  tap33  0 cparasitic C=4.5f
+xrt34  tap34  0 cparasitic C=4.5f
+xrt35  tap35  0 cparasitic C=4.5f
+xrt36  tap36  0 cparasitic C=4.5f
+xrt37  tap37  0 cparasitic C=4.5f
+xrt38  tap38  0 cparasitic C=4.5f
+xrt39  tap39  0 cparasitic C=4.5f
+xrt40  tap40  0 cparasitic C=4.5f
+xrt41  tap41  0 cparasitic C=4.5f
+xrt42  tap42  0 cparasitic C=4.5f
+xrt43  tap43  0 cparasitic C=4.5f
+xrt44  tap44  0 cparasitic C=4.5f
+xrt45  tap45  0 cparasitic C=4.5f
+xrt46  tap46  0 cparasitic C=4.5f
+xrt47  tap47  0 cparasitic C=4.5f
+xrt48  tap48  0 cparasitic C=4.5f
+xrt49  tap49  0 cparasitic C=4.5f
+xrt50  tap50  0 cparasitic C=4.5f
+xrt51  tap51  0 cparasitic C=4.5f
+xrt52  tap52  0 cparasitic C=4.5f
+xrt53  tap53  0 cparasitic C=4.5f
+xrt54  tap54  0 cparasitic C=4.5f
+xrt55  tap55  0 cparasitic C=4.5f
+xrt56  tap56  0 cparasitic C=4.5f
+xrt57  tap57  0 cparasitic C=4.5f
+xrt58  tap58  0 cparasitic C=4.5f
+xrt59  tap59  0 cparasitic C=4.5f
+xrt60  tap60  0 cparasitic C=4.5f
+xrt61  tap61  0 cparasitic C=4.5f
+xrt62  tap62  0 cparasitic C=4.5f
+xrt63  tap63  0 cparasitic C=4.5f
+xrt64  tap64  0 cparasitic C=4.5f
+xrt65  tap65  0 cparasitic C=4.5f
+xrt66  tap66  0 cparasitic C=4.5f
+xrt67  tap67  0 cparasitic C=4.5f
+xrt68  tap68  0 cparasitic C=4.5f
+xrt69  tap69  0 cparasitic C=4.5f
+xrt70  tap70  0 cparasitic C=4.5f
+xrt71  tap71  0 cparasitic C=4.5f
 
 .control
 set num_threads=1

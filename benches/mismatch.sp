@@ -3,7 +3,6 @@ LUZEM delay line mismatch bench
 * mismatch.sp  edge decoding and DNL of one mismatch sample
 * ------------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/tdc_line.sp
 
 .param period = 1n
@@ -23,27 +22,17 @@ xconv  clk    clk_p clk_n vdd 0 start_converter
 * Stop path
 * ------------------------------------------------------------------------------
 
-* Eight stops 2.5 periods apart from 3 ns, so that they fall on two clock
-* phases. ENABLE clears the stop latch at the start and again from 0.75 ns to
-* 1.55 ns after each stop. The latch needs about 0.8 ns of ENABLE low to clear
-* HOLD, RUN returns about 0.95 ns after ENABLE falls, and a stop within about
-* 0.3 ns of the ENABLE rise sets late, so 1.5 periods is too short. RUN stays
-* low for about one period, the line keeps the phase of its clock record across
-* each freeze, and no flush is needed between stops.
-vstp   stp_src 0 pwl(0 0
-+      3.00n 0 3.04n {vdd} 3.60n {vdd} 3.64n 0 5.50n 0 5.54n {vdd} 6.10n {vdd} 6.14n 0
-+      8.00n 0 8.04n {vdd} 8.60n {vdd} 8.64n 0 10.50n 0 10.54n {vdd} 11.10n {vdd} 11.14n 0
-+      13.00n 0 13.04n {vdd} 13.60n {vdd} 13.64n 0 15.50n 0 15.54n {vdd} 16.10n {vdd} 16.14n 0
-+      18.00n 0 18.04n {vdd} 18.60n {vdd} 18.64n 0 20.50n 0 20.54n {vdd} 21.10n {vdd} 21.14n 0)
+* One stop a sample, after three clock periods of a settled line. Its phase
+* steps by an eighth of a period with the sample's seed, so that over the
+* samples the frozen edge falls across the bins in use. ENABLE clears the stop
+* latch at the start and then stays high.
+.param tstop = 3.6n
+vstp   stp_src 0 pwl(0 0 {tstop} 0 {tstop + 40p} {vdd})
 rstp   stp_src stp_in 50
 xstp   stop   stp_in vdd 0 sg13g2_buf_1
-venb   enb_src 0 pwl(0 0 0.5n 0 0.54n {vdd}
-+      3.75n {vdd} 3.79n 0 4.55n 0 4.59n {vdd} 6.25n {vdd} 6.29n 0 7.05n 0 7.09n {vdd}
-+      8.75n {vdd} 8.79n 0 9.55n 0 9.59n {vdd} 11.25n {vdd} 11.29n 0 12.05n 0 12.09n {vdd}
-+      13.75n {vdd} 13.79n 0 14.55n 0 14.59n {vdd} 16.25n {vdd} 16.29n 0 17.05n 0 17.09n {vdd}
-+      18.75n {vdd} 18.79n 0 19.55n 0 19.59n {vdd} 21.25n {vdd} 21.29n 0 22.05n 0 22.09n {vdd})
+venb   enb_src 0 pwl(0 0 0.5n 0 0.54n {vdd})
 renb   enb_src enb_in 50
-xenb   enable enb_in vdd 0 sg13g2_buf_1
+xenb   enable enb_in vdd 0 sg13g2_buf_8
 xtree  stop enable run8 run7 run6 run5 run4 run3 run2 run1 run0 run_b8 run_b7 run_b6 run_b5 run_b4
 +      run_b3 run_b2 run_b1 run_b0 hold stopped vdd 0 stop_tree
 xflst  stq stqn 0 stopped vdd vdd 0 sg13g2_dfrbp_1
@@ -65,79 +54,81 @@ xline  clk_p clk_n run8 run7 run6 run5 run4 run3 run2 run1 run0 run_b8 run_b7 ru
 * Tap loads
 * ------------------------------------------------------------------------------
 
-* Each TAP drives a flip-flop D input (clock held low) and about 20 um of route.
-xff0   q0   qn0   0 tap0   vdd vdd 0 sg13g2_dfrbp_1
-xff1   q1   qn1   0 tap1   vdd vdd 0 sg13g2_dfrbp_1
-xff2   q2   qn2   0 tap2   vdd vdd 0 sg13g2_dfrbp_1
-xff3   q3   qn3   0 tap3   vdd vdd 0 sg13g2_dfrbp_1
-xff4   q4   qn4   0 tap4   vdd vdd 0 sg13g2_dfrbp_1
-xff5   q5   qn5   0 tap5   vdd vdd 0 sg13g2_dfrbp_1
-xff6   q6   qn6   0 tap6   vdd vdd 0 sg13g2_dfrbp_1
-xff7   q7   qn7   0 tap7   vdd vdd 0 sg13g2_dfrbp_1
-xff8   q8   qn8   0 tap8   vdd vdd 0 sg13g2_dfrbp_1
-xff9   q9   qn9   0 tap9   vdd vdd 0 sg13g2_dfrbp_1
-xff10  q10  qn10  0 tap10  vdd vdd 0 sg13g2_dfrbp_1
-xff11  q11  qn11  0 tap11  vdd vdd 0 sg13g2_dfrbp_1
-xff12  q12  qn12  0 tap12  vdd vdd 0 sg13g2_dfrbp_1
-xff13  q13  qn13  0 tap13  vdd vdd 0 sg13g2_dfrbp_1
-xff14  q14  qn14  0 tap14  vdd vdd 0 sg13g2_dfrbp_1
-xff15  q15  qn15  0 tap15  vdd vdd 0 sg13g2_dfrbp_1
-xff16  q16  qn16  0 tap16  vdd vdd 0 sg13g2_dfrbp_1
-xff17  q17  qn17  0 tap17  vdd vdd 0 sg13g2_dfrbp_1
-xff18  q18  qn18  0 tap18  vdd vdd 0 sg13g2_dfrbp_1
-xff19  q19  qn19  0 tap19  vdd vdd 0 sg13g2_dfrbp_1
-xff20  q20  qn20  0 tap20  vdd vdd 0 sg13g2_dfrbp_1
-xff21  q21  qn21  0 tap21  vdd vdd 0 sg13g2_dfrbp_1
-xff22  q22  qn22  0 tap22  vdd vdd 0 sg13g2_dfrbp_1
-xff23  q23  qn23  0 tap23  vdd vdd 0 sg13g2_dfrbp_1
-xff24  q24  qn24  0 tap24  vdd vdd 0 sg13g2_dfrbp_1
-xff25  q25  qn25  0 tap25  vdd vdd 0 sg13g2_dfrbp_1
-xff26  q26  qn26  0 tap26  vdd vdd 0 sg13g2_dfrbp_1
-xff27  q27  qn27  0 tap27  vdd vdd 0 sg13g2_dfrbp_1
-xff28  q28  qn28  0 tap28  vdd vdd 0 sg13g2_dfrbp_1
-xff29  q29  qn29  0 tap29  vdd vdd 0 sg13g2_dfrbp_1
-xff30  q30  qn30  0 tap30  vdd vdd 0 sg13g2_dfrbp_1
-xff31  q31  qn31  0 tap31  vdd vdd 0 sg13g2_dfrbp_1
-xff32  q32  qn32  0 tap32  vdd vdd 0 sg13g2_dfrbp_1
-xff33  q33  qn33  0 tap33  vdd vdd 0 sg13g2_dfrbp_1
-xff34  q34  qn34  0 tap34  vdd vdd 0 sg13g2_dfrbp_1
-xff35  q35  qn35  0 tap35  vdd vdd 0 sg13g2_dfrbp_1
-xff36  q36  qn36  0 tap36  vdd vdd 0 sg13g2_dfrbp_1
-xff37  q37  qn37  0 tap37  vdd vdd 0 sg13g2_dfrbp_1
-xff38  q38  qn38  0 tap38  vdd vdd 0 sg13g2_dfrbp_1
-xff39  q39  qn39  0 tap39  vdd vdd 0 sg13g2_dfrbp_1
-xff40  q40  qn40  0 tap40  vdd vdd 0 sg13g2_dfrbp_1
-xff41  q41  qn41  0 tap41  vdd vdd 0 sg13g2_dfrbp_1
-xff42  q42  qn42  0 tap42  vdd vdd 0 sg13g2_dfrbp_1
-xff43  q43  qn43  0 tap43  vdd vdd 0 sg13g2_dfrbp_1
-xff44  q44  qn44  0 tap44  vdd vdd 0 sg13g2_dfrbp_1
-xff45  q45  qn45  0 tap45  vdd vdd 0 sg13g2_dfrbp_1
-xff46  q46  qn46  0 tap46  vdd vdd 0 sg13g2_dfrbp_1
-xff47  q47  qn47  0 tap47  vdd vdd 0 sg13g2_dfrbp_1
-xff48  q48  qn48  0 tap48  vdd vdd 0 sg13g2_dfrbp_1
-xff49  q49  qn49  0 tap49  vdd vdd 0 sg13g2_dfrbp_1
-xff50  q50  qn50  0 tap50  vdd vdd 0 sg13g2_dfrbp_1
-xff51  q51  qn51  0 tap51  vdd vdd 0 sg13g2_dfrbp_1
-xff52  q52  qn52  0 tap52  vdd vdd 0 sg13g2_dfrbp_1
-xff53  q53  qn53  0 tap53  vdd vdd 0 sg13g2_dfrbp_1
-xff54  q54  qn54  0 tap54  vdd vdd 0 sg13g2_dfrbp_1
-xff55  q55  qn55  0 tap55  vdd vdd 0 sg13g2_dfrbp_1
-xff56  q56  qn56  0 tap56  vdd vdd 0 sg13g2_dfrbp_1
-xff57  q57  qn57  0 tap57  vdd vdd 0 sg13g2_dfrbp_1
-xff58  q58  qn58  0 tap58  vdd vdd 0 sg13g2_dfrbp_1
-xff59  q59  qn59  0 tap59  vdd vdd 0 sg13g2_dfrbp_1
-xff60  q60  qn60  0 tap60  vdd vdd 0 sg13g2_dfrbp_1
-xff61  q61  qn61  0 tap61  vdd vdd 0 sg13g2_dfrbp_1
-xff62  q62  qn62  0 tap62  vdd vdd 0 sg13g2_dfrbp_1
-xff63  q63  qn63  0 tap63  vdd vdd 0 sg13g2_dfrbp_1
-xff64  q64  qn64  0 tap64  vdd vdd 0 sg13g2_dfrbp_1
-xff65  q65  qn65  0 tap65  vdd vdd 0 sg13g2_dfrbp_1
-xff66  q66  qn66  0 tap66  vdd vdd 0 sg13g2_dfrbp_1
-xff67  q67  qn67  0 tap67  vdd vdd 0 sg13g2_dfrbp_1
-xff68  q68  qn68  0 tap68  vdd vdd 0 sg13g2_dfrbp_1
-xff69  q69  qn69  0 tap69  vdd vdd 0 sg13g2_dfrbp_1
-xff70  q70  qn70  0 tap70  vdd vdd 0 sg13g2_dfrbp_1
-xff71  q71  qn71  0 tap71  vdd vdd 0 sg13g2_dfrbp_1
+* Each TAP drives a flip-flop D input and about 20 um of route, taken as 1.5 fF
+* of D pin (kit Liberty) and 3 fF. A tap moves once, at the freeze, so the
+* capacitor stands in for the flip-flop at a fraction of the run time.
+xld0    tap0   0 cparasitic C=4.5f
+xld1    tap1   0 cparasitic C=4.5f
+xld2    tap2   0 cparasitic C=4.5f
+xld3    tap3   0 cparasitic C=4.5f
+xld4    tap4   0 cparasitic C=4.5f
+xld5    tap5   0 cparasitic C=4.5f
+xld6    tap6   0 cparasitic C=4.5f
+xld7    tap7   0 cparasitic C=4.5f
+xld8    tap8   0 cparasitic C=4.5f
+xld9    tap9   0 cparasitic C=4.5f
+xld10   tap10  0 cparasitic C=4.5f
+xld11   tap11  0 cparasitic C=4.5f
+xld12   tap12  0 cparasitic C=4.5f
+xld13   tap13  0 cparasitic C=4.5f
+xld14   tap14  0 cparasitic C=4.5f
+xld15   tap15  0 cparasitic C=4.5f
+xld16   tap16  0 cparasitic C=4.5f
+xld17   tap17  0 cparasitic C=4.5f
+xld18   tap18  0 cparasitic C=4.5f
+xld19   tap19  0 cparasitic C=4.5f
+xld20   tap20  0 cparasitic C=4.5f
+xld21   tap21  0 cparasitic C=4.5f
+xld22   tap22  0 cparasitic C=4.5f
+xld23   tap23  0 cparasitic C=4.5f
+xld24   tap24  0 cparasitic C=4.5f
+xld25   tap25  0 cparasitic C=4.5f
+xld26   tap26  0 cparasitic C=4.5f
+xld27   tap27  0 cparasitic C=4.5f
+xld28   tap28  0 cparasitic C=4.5f
+xld29   tap29  0 cparasitic C=4.5f
+xld30   tap30  0 cparasitic C=4.5f
+xld31   tap31  0 cparasitic C=4.5f
+xld32   tap32  0 cparasitic C=4.5f
+xld33   tap33  0 cparasitic C=4.5f
+xld34   tap34  0 cparasitic C=4.5f
+xld35   tap35  0 cparasitic C=4.5f
+xld36   tap36  0 cparasitic C=4.5f
+xld37   tap37  0 cparasitic C=4.5f
+xld38   tap38  0 cparasitic C=4.5f
+xld39   tap39  0 cparasitic C=4.5f
+xld40   tap40  0 cparasitic C=4.5f
+xld41   tap41  0 cparasitic C=4.5f
+xld42   tap42  0 cparasitic C=4.5f
+xld43   tap43  0 cparasitic C=4.5f
+xld44   tap44  0 cparasitic C=4.5f
+xld45   tap45  0 cparasitic C=4.5f
+xld46   tap46  0 cparasitic C=4.5f
+xld47   tap47  0 cparasitic C=4.5f
+xld48   tap48  0 cparasitic C=4.5f
+xld49   tap49  0 cparasitic C=4.5f
+xld50   tap50  0 cparasitic C=4.5f
+xld51   tap51  0 cparasitic C=4.5f
+xld52   tap52  0 cparasitic C=4.5f
+xld53   tap53  0 cparasitic C=4.5f
+xld54   tap54  0 cparasitic C=4.5f
+xld55   tap55  0 cparasitic C=4.5f
+xld56   tap56  0 cparasitic C=4.5f
+xld57   tap57  0 cparasitic C=4.5f
+xld58   tap58  0 cparasitic C=4.5f
+xld59   tap59  0 cparasitic C=4.5f
+xld60   tap60  0 cparasitic C=4.5f
+xld61   tap61  0 cparasitic C=4.5f
+xld62   tap62  0 cparasitic C=4.5f
+xld63   tap63  0 cparasitic C=4.5f
+xld64   tap64  0 cparasitic C=4.5f
+xld65   tap65  0 cparasitic C=4.5f
+xld66   tap66  0 cparasitic C=4.5f
+xld67   tap67  0 cparasitic C=4.5f
+xld68   tap68  0 cparasitic C=4.5f
+xld69   tap69  0 cparasitic C=4.5f
+xld70   tap70  0 cparasitic C=4.5f
+xld71   tap71  0 cparasitic C=4.5f
 xrt0   tap0   0 cparasitic C=3f
 xrt1   tap1   0 cparasitic C=3f
 xrt2   tap2   0 cparasitic C=3f
@@ -245,9 +236,17 @@ save v(xline.p2) v(xline.n2) v(xline.p3) v(xline.n3) v(xline.p4) v(xline.n4) v(x
 +    v(xline.p37) v(xline.n37) v(xline.p38) v(xline.n38) v(xline.p39) v(xline.n39) v(xline.p40)
 +    v(xline.n40) v(xline.p41) v(xline.n41)
 
+* stop phase from the seed
+let phase = ($seed % 8)/8*1e-9
+let t_stop = 3.6e-9 + phase
+alterparam tstop = $&t_stop
+reset
+let t_end = t_stop + 1.6e-9
+echo stop_at $&t_stop
+
 * a raw file left by an earlier run must not reach the measurement
 shell rm -f mismatch.raw
-tran 1p 22.4n 0 2p
+tran 1p $&t_end 0 2p
 write mismatch.raw
 .endc
 .end

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-STOPS = 8
+STOPS = 1
 RAIL_TAPS = 40
 
 # Cells per RUN leaf, from the input end (cells 0 and 1 are lead dummies)
@@ -88,6 +88,11 @@ def first_after(times, after):
     if len(later) == 0:
         raise MeasureError(f"no crossing after {after * 1e9:.3f} ns")
     return later[0]
+
+
+def first_after_or(times, after, default):
+    later = times[times > after]
+    return later[0] if len(later) else default
 
 
 def value_at(time, value, at):
@@ -198,7 +203,7 @@ def figures(vectors, vdd):
             fall = first_after(crossings(time, run, half, False), stop)
             rise_b = first_after(crossings(time, run_b, half, True), stop)
             freeze[stop_index, leaf] = (fall + rise_b) / 2
-            rises.append(first_after(crossings(time, run, 0.1 * vdd, True), fall))
+            rises.append(first_after_or(crossings(time, run, 0.1 * vdd, True), fall, time[-1]))
         hold = vector(vectors, "v(hold)")
         hold_high = first_after(crossings(time, hold, 0.9 * vdd, True), stop)
         hold_falls = crossings(time, hold, 0.9 * vdd, False)

@@ -3,7 +3,6 @@ LUZEM start converter bench
 * start.sp  start converter skew and supply current
 * ------------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period = 1n
 

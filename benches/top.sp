@@ -5,42 +5,41 @@ LUZEM whole circuit, eight conversions across two clock periods
 
 .include $ROOT/spice/tdc_line.sp
 .include $ROOT/spice/luzem_core.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
 
-* ARM every 11 cycles. The logic samples ARM at the clock edge after it and
-* raises ENABLE on the 7th edge after that one (E0), so E0 at the CLK pin is the
-* clock edge at 10.22 ns plus 11 ns per conversion. Stops are offsets from E0 at
-* the STOP pins. The second stop comes early right after the latest one, so a
-* stale B would show. Stops 3, 4, 6, 7 and 8 lie within 20 ps of an edge of the
-* A and B windows at typical (stop path 0.74 ns, CLK pin to tap 0 0.25 ns,
-* delta_0 16/64).
-.param e0first = 10.22n
-.param armstep = 11n
-.param stop1=2.25n stop2=0.40n stop3=0.99n stop4=1.25n
-.param stop5=1.53n stop6=1.75n stop7=1.99n stop8=0.53n
-.csparam e0_first = {e0first}
-.csparam e0_step = {armstep}
+* One ARM starts continuous mode, so each conversion flushes straight after the
+* last and E0 of conversion k + 1 follows from the stop of conversion k. Stops
+* are offsets from E0 at the STOP pins, set in the control section from the
+* corner's stop path and line entry delays so that the freeze lands on the A/B
+* window edges of that corner. CONFIG[7] falls after the last E0, so the run ends
+* idle with the line stopped.
+.param period = 1n
+.param e01    = 10.22n
+.csparam e0_first = {e01}
+.csparam vsup = {vdd}
+.param stop1=1n stop2=1n stop3=1n stop4=1n stop5=1n stop6=1n stop7=1n stop8=1n
+.param e02=20n e03=30n e04=40n e05=50n e06=60n e07=70n e08=80n t_end=100n
+.param latency = 434p
 
-* 250 mV differential, each leg between VDD and VDD - 125 mV
+* 250 mV differential, each leg between VDD and VDD - 125 mV, 3 ns pulses
 .param swing = 0.125
 .param edge  = 40p
+.param width = 3n
 
-* CONFIG is 0001 0000: ARM mode, ENABLE on E0, delta_0 16/64. delta_0 is the
-* counter latency (0.47 ns) less CLK pin to tap 0 (0.25 ns) less the lead of
-* STOPPED over the freeze (-0.03 ns), as a share of the period.
+* CONFIG is 1 0 delta_0: continuous mode, ENABLE on E0, delta_0 in 1/64 period
+.param delta = 24
+.csparam delta_0 = {delta}
 
 * ------------------------------------------------------------------------------
 * Bridges
 * ------------------------------------------------------------------------------
 
-* The clock bridge carries the counter latency after the CLK pin, 470 ps at the
-* typical corner from the kit's sg13g2_stdcell_typ_1p20V_25C Liberty: clock to Q of
-* sg13g2_dfrbpq_1 (0.21 ns) behind a two-level sg13g2_buf_8 clock tree (0.26 ns).
-.model adc_clock adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=470p fall_delay=470p)
+* The clock bridge carries the counter latency after the CLK pin for the corner,
+* set in the control section from the kit's Liberty.
+.model adc_clock adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={latency} fall_delay={latency})
 .model adc       adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model dac       dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 .model control   d_cosim(simulation="$ROOT/build/cosim/luzem_cosim.so" delay=1p)
@@ -55,35 +54,44 @@ vdig   vddd 0 {vdd}
 vhigh  high 0 {vdd}
 vlow   low  0 0
 
-vclk   clk_src 0 pulse(0 {vdd} 0.2n {edge} {edge} 460p 1n)
+vclk   clk_src 0 pulse(0 {vdd} 0.2n {edge} {edge} 460p {period})
 rclk   clk_src clk_in 50
 xclk   clk clk_in vddd 0 sg13g2_buf_8
 
 vreset reset_src 0 pwl(0 0 1.1n 0 1.14n {vdd})
 xreset reset_n reset_src vddd 0 sg13g2_buf_1
-varm   arm_src 0 pulse(0 {vdd} 3.2n {edge} {edge} 3n {armstep})
+varm   arm_src 0 pwl(0 0 3.2n 0 {3.2n + edge} {vdd} 6.2n {vdd} {6.2n + edge} 0)
 xarm   arm arm_src vddd 0 sg13g2_buf_1
+
+* host register bits of CONFIG
+vcfg7  cfg7 0 pwl(0 {vdd} {e08 + 1n} {vdd} {e08 + 1n + edge} 0)
+vcfg5  cfg5 0 {delta >= 32 ? vdd : 0}
+vcfg4  cfg4 0 {delta % 32 >= 16 ? vdd : 0}
+vcfg3  cfg3 0 {delta % 16 >= 8 ? vdd : 0}
+vcfg2  cfg2 0 {delta % 8 >= 4 ? vdd : 0}
+vcfg1  cfg1 0 {delta % 4 >= 2 ? vdd : 0}
+vcfg0  cfg0 0 {delta % 2 >= 1 ? vdd : 0}
 
 * CML stop legs through 50 ohm
 vstopp stop_p_src 0 pwl(0 {vdd-swing}
-+ {e0first+0*armstep+stop1} {vdd-swing} {e0first+0*armstep+stop1+edge} {vdd} {e0first+0*armstep+stop1+3n} {vdd} {e0first+0*armstep+stop1+3n+edge} {vdd-swing}
-+ {e0first+1*armstep+stop2} {vdd-swing} {e0first+1*armstep+stop2+edge} {vdd} {e0first+1*armstep+stop2+3n} {vdd} {e0first+1*armstep+stop2+3n+edge} {vdd-swing}
-+ {e0first+2*armstep+stop3} {vdd-swing} {e0first+2*armstep+stop3+edge} {vdd} {e0first+2*armstep+stop3+3n} {vdd} {e0first+2*armstep+stop3+3n+edge} {vdd-swing}
-+ {e0first+3*armstep+stop4} {vdd-swing} {e0first+3*armstep+stop4+edge} {vdd} {e0first+3*armstep+stop4+3n} {vdd} {e0first+3*armstep+stop4+3n+edge} {vdd-swing}
-+ {e0first+4*armstep+stop5} {vdd-swing} {e0first+4*armstep+stop5+edge} {vdd} {e0first+4*armstep+stop5+3n} {vdd} {e0first+4*armstep+stop5+3n+edge} {vdd-swing}
-+ {e0first+5*armstep+stop6} {vdd-swing} {e0first+5*armstep+stop6+edge} {vdd} {e0first+5*armstep+stop6+3n} {vdd} {e0first+5*armstep+stop6+3n+edge} {vdd-swing}
-+ {e0first+6*armstep+stop7} {vdd-swing} {e0first+6*armstep+stop7+edge} {vdd} {e0first+6*armstep+stop7+3n} {vdd} {e0first+6*armstep+stop7+3n+edge} {vdd-swing}
-+ {e0first+7*armstep+stop8} {vdd-swing} {e0first+7*armstep+stop8+edge} {vdd} {e0first+7*armstep+stop8+3n} {vdd} {e0first+7*armstep+stop8+3n+edge} {vdd-swing}
++ {e01+stop1} {vdd-swing} {e01+stop1+edge} {vdd} {e01+stop1+width} {vdd} {e01+stop1+width+edge} {vdd-swing}
++ {e02+stop2} {vdd-swing} {e02+stop2+edge} {vdd} {e02+stop2+width} {vdd} {e02+stop2+width+edge} {vdd-swing}
++ {e03+stop3} {vdd-swing} {e03+stop3+edge} {vdd} {e03+stop3+width} {vdd} {e03+stop3+width+edge} {vdd-swing}
++ {e04+stop4} {vdd-swing} {e04+stop4+edge} {vdd} {e04+stop4+width} {vdd} {e04+stop4+width+edge} {vdd-swing}
++ {e05+stop5} {vdd-swing} {e05+stop5+edge} {vdd} {e05+stop5+width} {vdd} {e05+stop5+width+edge} {vdd-swing}
++ {e06+stop6} {vdd-swing} {e06+stop6+edge} {vdd} {e06+stop6+width} {vdd} {e06+stop6+width+edge} {vdd-swing}
++ {e07+stop7} {vdd-swing} {e07+stop7+edge} {vdd} {e07+stop7+width} {vdd} {e07+stop7+width+edge} {vdd-swing}
++ {e08+stop8} {vdd-swing} {e08+stop8+edge} {vdd} {e08+stop8+width} {vdd} {e08+stop8+width+edge} {vdd-swing}
 + )
 vstopn stop_n_src 0 pwl(0 {vdd}
-+ {e0first+0*armstep+stop1} {vdd} {e0first+0*armstep+stop1+edge} {vdd-swing} {e0first+0*armstep+stop1+3n} {vdd-swing} {e0first+0*armstep+stop1+3n+edge} {vdd}
-+ {e0first+1*armstep+stop2} {vdd} {e0first+1*armstep+stop2+edge} {vdd-swing} {e0first+1*armstep+stop2+3n} {vdd-swing} {e0first+1*armstep+stop2+3n+edge} {vdd}
-+ {e0first+2*armstep+stop3} {vdd} {e0first+2*armstep+stop3+edge} {vdd-swing} {e0first+2*armstep+stop3+3n} {vdd-swing} {e0first+2*armstep+stop3+3n+edge} {vdd}
-+ {e0first+3*armstep+stop4} {vdd} {e0first+3*armstep+stop4+edge} {vdd-swing} {e0first+3*armstep+stop4+3n} {vdd-swing} {e0first+3*armstep+stop4+3n+edge} {vdd}
-+ {e0first+4*armstep+stop5} {vdd} {e0first+4*armstep+stop5+edge} {vdd-swing} {e0first+4*armstep+stop5+3n} {vdd-swing} {e0first+4*armstep+stop5+3n+edge} {vdd}
-+ {e0first+5*armstep+stop6} {vdd} {e0first+5*armstep+stop6+edge} {vdd-swing} {e0first+5*armstep+stop6+3n} {vdd-swing} {e0first+5*armstep+stop6+3n+edge} {vdd}
-+ {e0first+6*armstep+stop7} {vdd} {e0first+6*armstep+stop7+edge} {vdd-swing} {e0first+6*armstep+stop7+3n} {vdd-swing} {e0first+6*armstep+stop7+3n+edge} {vdd}
-+ {e0first+7*armstep+stop8} {vdd} {e0first+7*armstep+stop8+edge} {vdd-swing} {e0first+7*armstep+stop8+3n} {vdd-swing} {e0first+7*armstep+stop8+3n+edge} {vdd}
++ {e01+stop1} {vdd} {e01+stop1+edge} {vdd-swing} {e01+stop1+width} {vdd-swing} {e01+stop1+width+edge} {vdd}
++ {e02+stop2} {vdd} {e02+stop2+edge} {vdd-swing} {e02+stop2+width} {vdd-swing} {e02+stop2+width+edge} {vdd}
++ {e03+stop3} {vdd} {e03+stop3+edge} {vdd-swing} {e03+stop3+width} {vdd-swing} {e03+stop3+width+edge} {vdd}
++ {e04+stop4} {vdd} {e04+stop4+edge} {vdd-swing} {e04+stop4+width} {vdd-swing} {e04+stop4+width+edge} {vdd}
++ {e05+stop5} {vdd} {e05+stop5+edge} {vdd-swing} {e05+stop5+width} {vdd-swing} {e05+stop5+width+edge} {vdd}
++ {e06+stop6} {vdd} {e06+stop6+edge} {vdd-swing} {e06+stop6+width} {vdd-swing} {e06+stop6+width+edge} {vdd}
++ {e07+stop7} {vdd} {e07+stop7+edge} {vdd-swing} {e07+stop7+width} {vdd-swing} {e07+stop7+width+edge} {vdd}
++ {e08+stop8} {vdd} {e08+stop8+edge} {vdd-swing} {e08+stop8+width} {vdd-swing} {e08+stop8+width+edge} {vdd}
 + )
 rstopp stop_p_src stop_p 50
 rstopn stop_n_src stop_n 50
@@ -262,7 +270,7 @@ xrtstop stopped 0 cparasitic C=20f
 * ------------------------------------------------------------------------------
 
 aclk  [clk] [dclk] adc_clock
-ain   [reset_n arm low low low high low low low low stopped]
+ain   [reset_n arm cfg7 low cfg5 cfg4 cfg3 cfg2 cfg1 cfg0 stopped]
 +     [dreset_n darm dcfg7 dcfg6 dcfg5 dcfg4 dcfg3 dcfg2 dcfg1 dcfg0 dstopped] adc
 atap  [
 + tap71 tap70 tap69 tap68 tap67 tap66 tap65 tap64 tap63 tap62 tap61 tap60 tap59 tap58 tap57 tap56
@@ -294,7 +302,7 @@ acontrol [dclk dreset_n darm dcfg7 dcfg6 dcfg5 dcfg4 dcfg3 dcfg2 dcfg1 dcfg0 dst
 +        ] control
 
 aenable [denable] [enable_drive] dac
-xenable enable enable_drive vddd 0 sg13g2_buf_2
+xenable enable enable_drive vddd 0 sg13g2_buf_8
 xrten   enable 0 cparasitic C=10f
 
 * ------------------------------------------------------------------------------
@@ -307,36 +315,201 @@ xrten   enable 0 cparasitic C=10f
 
 .control
 set num_threads=1
-save i(vcore) v(vddc) v(enable) v(stopped)
-tran 5p 112n
 
-eprvcd dvalid dstopped denable
+* ------------------------------------------------------------------------------
+* Corner figures and schedule
+* ------------------------------------------------------------------------------
+
+* latency is the counter latency after the CLK pin from the kit's Liberty of the
+* corner's process and supply (typ_1p20V_25C, slow_1p08V_125C for both slow
+* corners, fast_1p32V_m40C): two sg13g2_buf_8 levels (4 buffer inputs and
+* 20 fF, then 40 clock pins and 40 fF) and clock to Q of sg13g2_dfrbpq_1 into
+* 10 fF at a 50 ps clock slew. setup is that library's D setup of
+* sg13g2_dfrbpq_1 at its smallest slews; hold is taken as zero, above the
+* library's negative figures. The delays below are this bench's own, printed
+* for every conversion: STOP pins to RUN0 (stop_path), to STOPPED
+* (stopped_path) and to the stop latch input (comparator), CLK pin to the first
+* rising crossing of tap 0 (line_entry), and E0 to ENABLE at the core (arming).
+if vsup gt 1.26
+  set corner = fast_cold
+  let latency      = 291e-12
+  let setup        = 80e-12
+  let stop_path    = 560e-12
+  let stopped_path = 600e-12
+  let comparator   = 300e-12
+  let line_entry   = 140e-12
+  let arming       = 340e-12
+else
+  if vsup lt 1.14
+    let latency = 668e-12
+    let setup   = 190e-12
+    if $temp gt 30
+      set corner = slow_hot
+      let stop_path    = 1150e-12
+      let stopped_path = 1200e-12
+      let comparator   = 580e-12
+      let line_entry   = 350e-12
+      let arming       = 750e-12
+    else
+      set corner = slow_cold
+      let stop_path    = 1100e-12
+      let stopped_path = 1150e-12
+      let comparator   = 530e-12
+      let line_entry   = 350e-12
+      let arming       = 750e-12
+    end
+  else
+    set corner = typical
+    let latency      = 434e-12
+    let setup        = 110e-12
+    let stop_path    = 740e-12
+    let stopped_path = 790e-12
+    let comparator   = 400e-12
+    let line_entry   = 220e-12
+    let arming       = 500e-12
+  end
+end
+
+* Freeze times after E0 at the CLK pin. The encoder reads A while the freeze
+* lies between delta_0 + T/4 and delta_0 + 3T/4 after a rising edge at tap 0,
+* so stops 1 and 3 to 6 sit 20 ps either side of those edges. Stop 2 comes
+* early, right after a long conversion, where A is changing and B is read.
+* Stops 7 and 8 reach the stop latch 30 ps after and 100 ps before it is
+* armed, so they must come out correct or flagged.
+let t = 1e-9
+let window = delta_0/64*t + line_entry
+let early = floor((arming + 150e-12 - window)/t) + 1
+let freeze = vector(8)
+let freeze[0] = window + t/4 + 20e-12 + t
+let freeze[1] = window + early*t
+let freeze[2] = window + 3*t/4 - 20e-12 + t
+let freeze[3] = window + 3*t/4 + 20e-12 + t
+let freeze[4] = window + t/4 - 20e-12 + 2*t
+let freeze[5] = window + 3*t/4 + 20e-12
+let offset = freeze - stop_path
+let offset[6] = arming + 30e-12 - comparator
+let offset[7] = arming - 100e-12 - comparator
+
+* E0 of the next conversion: STOPPED passes two synchronising flip-flops, the
+* sequencer leaves WAIT on the next clock, and the flush and the ENABLE
+* register take five more.
+let e0 = vector(8)
+let e0[0] = e0_first
+let k = 0
+while k lt 7
+  let e0[k + 1] = e0[k] + t*(floor((offset[k] + stopped_path - latency)/t) + 8)
+  let k = k + 1
+end
+let finish = e0[7] + 25e-9
+
+let value = offset[0]
+alterparam stop1 = $&value
+let value = offset[1]
+alterparam stop2 = $&value
+let value = offset[2]
+alterparam stop3 = $&value
+let value = offset[3]
+alterparam stop4 = $&value
+let value = offset[4]
+alterparam stop5 = $&value
+let value = offset[5]
+alterparam stop6 = $&value
+let value = offset[6]
+alterparam stop7 = $&value
+let value = offset[7]
+alterparam stop8 = $&value
+let value = e0[1]
+alterparam e02 = $&value
+let value = e0[2]
+alterparam e03 = $&value
+let value = e0[3]
+alterparam e04 = $&value
+let value = e0[4]
+alterparam e05 = $&value
+let value = e0[5]
+alterparam e06 = $&value
+let value = e0[6]
+alterparam e07 = $&value
+let value = e0[7]
+alterparam e08 = $&value
+alterparam latency = $&latency
+alterparam t_end = $&finish
+let setup_ps = setup*1e12
+echo corner $corner
+echo delta_0 $&delta_0
+echo setup_ps $&setup_ps
+let k = 0
+while k lt 8
+  let conversion = k + 1
+  let e0_k = e0[k]
+  let offset_k = offset[k]
+  let window_kind = k gt 5
+  echo schedule $&conversion e0 $&e0_k offset $&offset_k arming_window $&window_kind
+  let k = k + 1
+end
+reset
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+save i(vcore) v(vddc) v(clk) v(enable) v(stopped) v(stop_p) v(stop_n) v(xcore.run0)
++    v(xcore.xline.p2) v(xcore.xline.n2)
+tran 5p $&finish
+
+eprvcd dclk dvalid dstopped denable
 + dres15 dres14 dres13 dres12 dres11 dres10 dres9 dres8 dres7 dres6 dres5 dres4 dres3 dres2 dres1 dres0
 + dtap71 dtap70 dtap69 dtap68 dtap67 dtap66 dtap65 dtap64 dtap63 dtap62 dtap61 dtap60 dtap59 dtap58 dtap57 dtap56 dtap55 dtap54 dtap53 dtap52 dtap51 dtap50 dtap49 dtap48 dtap47 dtap46 dtap45 dtap44 dtap43 dtap42 dtap41 dtap40 dtap39 dtap38 dtap37 dtap36 dtap35 dtap34 dtap33 dtap32 dtap31 dtap30 dtap29 dtap28 dtap27 dtap26 dtap25 dtap24 dtap23 dtap22 dtap21 dtap20 dtap19 dtap18 dtap17 dtap16 dtap15 dtap14 dtap13 dtap12 dtap11 dtap10 dtap9 dtap8 dtap7 dtap6 dtap5 dtap4 dtap3 dtap2 dtap1 dtap0 > codes.vcd
 
-* supply current from E0 at the CLK pin to STOPPED, worst conversion
 let vhalf = v(vddc)[0]/2
+
+* line entry, from the running line before the first E0
+let from = e0[0] - 2.5e-9
+meas tran t_tap0 when v(xcore.xline.p2)=v(xcore.xline.n2) rise=1 td=$&from
+let from = t_tap0 - 1e-9
+meas tran t_clk when v(clk)=$&vhalf rise=1 td=$&from
+let entry_ps = (t_tap0 - t_clk)*1e12
+echo line_entry_ps $&entry_ps
+
+* each conversion: ENABLE against its schedule, delays, supply from E0 to STOPPED
 let idd_worst = 0
-let conversion = 1
-while conversion le 8
-  let e0_at = e0_first + (conversion - 1)*e0_step
+let k = 0
+while k lt 8
+  let conversion = k + 1
+  let e0_k = e0[k]
   meas tran enable_at when v(enable)=$&vhalf rise=$&conversion td=5n
   meas tran stopped_at when v(stopped)=$&vhalf rise=$&conversion td=5n
-  meas tran current avg i(vcore) from=$&e0_at to=$&stopped_at
+  meas tran stop_at when v(stop_p)=v(stop_n) rise=$&conversion
+  meas tran run_at when v(xcore.run0)=$&vhalf fall=$&conversion td=5n
+  meas tran current avg i(vcore) from=$&e0_k to=$&stopped_at
   let idd = -current*1e3
-  echo conversion $&conversion e0 $&e0_at enable $&enable_at stopped $&stopped_at idd_ma $&idd
-  let lag = enable_at - e0_at
+  let arming_ps = (enable_at - e0_k)*1e12
+  let stop_path_ps = (run_at - stop_at)*1e12
+  let stopped_path_ps = (stopped_at - stop_at)*1e12
+  echo conversion $&conversion e0 $&e0_k enable $&enable_at stopped $&stopped_at idd_ma $&idd arming_ps $&arming_ps stop_path_ps $&stop_path_ps stopped_path_ps $&stopped_path_ps
+  let lag = enable_at - e0_k
   if lag lt 0 or lag gt 1e-9
-    echo ENABLE rose $&lag s after the scheduled E0, so the schedule is off
+    echo error: ENABLE rose $&lag s after the scheduled E0 of conversion $&conversion
     quit 1
   end
   if idd gt idd_worst
     let idd_worst = idd
   end
-  unlet enable_at stopped_at current
-  let conversion = conversion + 1
+  unlet enable_at stopped_at stop_at run_at current
+  let k = k + 1
 end
-echo idd_ma = $&idd_worst
+
+* supply over seven whole conversion cycles in continuous mode
+let e0_last = e0[7]
+meas tran cycles avg i(vcore) from=$&e0_first to=$&e0_last
+let idd_cycle = -cycles*1e3
+let idd_ma = idd_worst
+if idd_cycle gt idd_ma
+  let idd_ma = idd_cycle
+end
+echo idd_conversion_ma = $&idd_worst
+echo idd_cycle_ma = $&idd_cycle
+echo idd_ma = $&idd_ma
 .endc
 
 .end

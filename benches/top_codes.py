@@ -4,13 +4,13 @@
 # ------------------------------------------------------------------------------
 """Reads the event record of the top bench and judges its conversions.
 
-The deck writes the logic's RESULT, VALID, STOPPED and TAP vectors with
-eprvcd into codes.vcd and declares the stop schedule as .param stop1..stopN
-(offsets from E0). Each result is scaled as firmware would: the bin comes from
-the line itself, as half the clock period over the mean distance between the
-edges that the frozen TAP words hold, averaged over the run as firmware would
-calibrate it. An edge found at tap k is read as k - 0.5 bins old, as the logic
-reads FINE.
+The deck writes the logic's clock, RESULT, VALID, STOPPED and TAP vectors with
+eprvcd into codes.vcd, and its log holds the schedule (E0 and stop offset of
+each conversion, and whether the stop falls in the arming window), delta_0 and
+the capture setup time. Each result is scaled as firmware would: the bin comes
+from the line itself, as half the clock period over the mean distance between
+the edges that the frozen TAP words hold, averaged over the run. An edge found
+at tap k is read as k - 0.5 bins old, as the logic reads FINE.
 """
 
 import os
@@ -20,9 +20,12 @@ import sys
 PERIOD_NS = 1.0
 TAP_COUNT = 72
 TAP_SETTLE_NS = 2.0
+LINE_LIMIT_LSB = 1.5
+HOLD_NS = 0.0
 
 # RESULT fields
 OVERFLOW_BIT = 15
+NEAR_START_BIT = 14
 NO_EDGE_BIT = 13
 COARSE_SHIFT = 7
 COARSE_MASK = 0x3F
@@ -139,66 +142,139 @@ def half_period_taps(taps):
 # Conversions
 # ------------------------------------------------------------------------------
 
-def read_schedule(deck):
-    """Stop offsets from E0 in ns, from the deck's .param stop1..stopN."""
-    stops = {}
-    for line in deck.lower().splitlines():
-        if not line.startswith(".param"):
+def read_log(log):
+    """Schedule and constants from the deck's log.
+
+    Returns (stops, arming, delta_0 in periods, setup in ns): stops[k] is the
+    offset of conversion k + 1 from its E0 in ns, arming[k] is True for a stop
+    that reaches the stop latch in its arming window.
+    """
+    rows = {}
+    delta = setup = None
+    for line in log.splitlines():
+        words = line.split()
+        if not words:
             continue
-        for index, number, unit in re.findall(r"\bstop(\d+)\s*=\s*([0-9.]+(?:e-?\d+)?)([fpnum]?)\b", line):
-            stops[int(index)] = float(number) * (UNITS[unit] if unit else 1e9)
-    if not stops:
-        raise RecordError("no .param stopN in the deck")
-    order = sorted(stops)
-    if order != list(range(1, len(order) + 1)):
-        raise RecordError(f"stop parameters are not stop1..stop{len(order)}")
-    return [stops[k] for k in order]
+        if words[0] == "schedule":
+            if len(words) != 8 or words[2] != "e0" or words[4] != "offset" or words[6] != "arming_window":
+                raise RecordError(f"unread schedule line {line!r}")
+            rows[int(float(words[1]))] = (float(words[5]) * 1e9, float(words[7]) != 0)
+        elif words[0] == "delta_0" and len(words) == 2:
+            delta = float(words[1]) / 64
+        elif words[0] == "setup_ps" and len(words) == 2:
+            setup = float(words[1]) * 1e-3
+    if not rows:
+        raise RecordError("no schedule in the log")
+    if sorted(rows) != list(range(1, len(rows) + 1)):
+        raise RecordError("schedule rows are not 1..N")
+    if delta is None or setup is None:
+        raise RecordError("no delta_0 or setup_ps in the log")
+    return [rows[k][0] for k in sorted(rows)], [rows[k][1] for k in sorted(rows)], delta, setup
 
 
 def decode(result):
     return {
         "overflow": bool(result >> OVERFLOW_BIT & 1),
+        "near_start": bool(result >> NEAR_START_BIT & 1),
         "no_edge": bool(result >> NO_EDGE_BIT & 1),
         "coarse": result >> COARSE_SHIFT & COARSE_MASK,
         "fine": result & FINE_MASK,
     }
 
 
-def judge(stops, results, bins):
-    """Counts bad conversions: missing, flagged, or not rising with the stop.
+def interval_of(result, bin_ns):
+    code = decode(result)
+    return (code["coarse"] - 1) * PERIOD_NS + (code["fine"] - 0.5) * bin_ns
+
+
+def line_distances(points):
+    """Distance of each (stop, interval) from a slope-one line through the others."""
+    distances = []
+    for k, (stop, interval) in enumerate(points):
+        others = [b - a for j, (a, b) in enumerate(points) if j != k]
+        if not others:
+            raise RecordError("a line needs two conversions")
+        offset = sum(others) / len(others)
+        distances.append(abs(interval - stop - offset))
+    return distances
+
+
+def judge(stops, results, bins, arming=None):
+    """Counts bad conversions and the largest distance from a line of slope one.
 
     results[k] and bins[k] belong to the k-th conversion in time, stops[k] is
-    its offset from E0. Intervals are walked in order of stop offset, and one
-    that does not exceed every interval before it is bad.
+    its offset from E0. A stop outside the arming window is bad when its result
+    is missing or flagged, when its interval does not exceed every interval of
+    an earlier stop, or when it lies more than 1.5 LSB from a line of slope one
+    through the other such stops. A stop in the arming window may instead come
+    out flagged NEAR_START, and is bad only when missing, otherwise flagged, or
+    unflagged and off that line by more than 1.5 LSB.
     """
-    intervals = []
+    arming = arming or [False] * len(stops)
+    bin_ns = None
+    known = [value for value in bins if value is not None]
+    if known:
+        bin_ns = sum(known) / len(known)
+    intervals = [None] * len(stops)
     bad = 0
-    for k, stop in enumerate(stops):
+    for k in range(len(stops)):
         if k >= len(results) or results[k] is None or bins[k] is None:
             bad += 1
-            intervals.append(None)
             continue
         code = decode(results[k])
-        if code["overflow"] or code["no_edge"]:
+        if code["overflow"] or code["no_edge"] or (code["near_start"] and not arming[k]):
             bad += 1
-            intervals.append(None)
             continue
-        intervals.append((code["coarse"] - 1) * PERIOD_NS + (code["fine"] - 0.5) * bins[k])
+        if code["near_start"]:
+            continue
+        intervals[k] = interval_of(results[k], bins[k])
+    window = [k for k in range(len(stops)) if intervals[k] is not None and not arming[k]]
     highest = None
-    for k in sorted(range(len(stops)), key=lambda index: stops[index]):
-        interval = intervals[k]
-        if interval is None:
-            continue
-        if highest is not None and interval <= highest:
+    for k in sorted(window, key=lambda index: stops[index]):
+        if highest is not None and intervals[k] <= highest:
             bad += 1
         else:
-            highest = interval
-    good = [(stops[k], intervals[k]) for k in range(len(stops)) if intervals[k] is not None]
-    spread = None
-    if good:
-        offsets = [interval - stop for stop, interval in good]
-        spread = (max(offsets) - min(offsets)) * 1e3
-    return bad, intervals, spread
+            highest = intervals[k]
+    worst = None
+    if len(window) >= 2:
+        distances = line_distances([(stops[k], intervals[k]) for k in window])
+        worst = max(distances) / bin_ns
+        offset = sum(intervals[k] - stops[k] for k in window) / len(window)
+        for k in range(len(stops)):
+            if arming[k] and intervals[k] is not None:
+                if abs(intervals[k] - stops[k] - offset) / bin_ns > LINE_LIMIT_LSB:
+                    bad += 1
+    return bad, intervals, worst
+
+
+def newest_rising(taps):
+    """Tap index of the newest rising edge (first 1 to 0 from tap 0), one bubble voted out."""
+    clean = taps[:1] + [1 if taps[k - 1] + taps[k] + taps[k + 1] >= 2 else 0
+                        for k in range(1, len(taps) - 1)] + taps[-1:]
+    for k in range(1, len(clean)):
+        if clean[k - 1] == 1 and clean[k] == 0:
+            return k
+    return None
+
+
+def margin(capture, changes, setup):
+    """Margin of a capture to the counter changes around it, less setup or hold.
+
+    Returns (margin in ns, 'setup' or 'hold'), the smaller side.
+    """
+    before = [when for when in changes if when <= capture]
+    after = [when for when in changes if when > capture]
+    if not before or not after:
+        raise RecordError(f"no counter change on both sides of the capture at {capture:.3f} ns")
+    setup_side = capture - before[-1] - setup
+    hold_side = after[0] - capture - HOLD_NS
+    return (setup_side, "setup") if setup_side <= hold_side else (hold_side, "hold")
+
+
+def counter_choice(rise_tap, bin_ns, delta):
+    """'A' where the freeze lies between delta_0 + T/4 and delta_0 + 3T/4 after a rising edge."""
+    since = ((rise_tap - 0.5) * bin_ns - delta * PERIOD_NS) % PERIOD_NS
+    return "A" if PERIOD_NS / 4 <= since <= 3 * PERIOD_NS / 4 else "B"
 
 
 def conversions(traces, stop_count):
@@ -209,24 +285,29 @@ def conversions(traces, stop_count):
             raise RecordError(f"no trace {name}")
     valid = rising_edges(traces["dvalid"])
     stopped = rising_edges(traces["dstopped"])
-    results, bins = [], []
+    results, bins, words = [], [], []
     for k in range(stop_count):
         results.append(word_at(traces, result_names, valid[k]) if k < len(valid) else None)
         if k >= len(stopped):
             bins.append(None)
+            words.append(None)
             continue
-        half = half_period_taps(tap_list(word_at(traces, tap_names, stopped[k] + TAP_SETTLE_NS)))
+        taps = tap_list(word_at(traces, tap_names, stopped[k] + TAP_SETTLE_NS))
+        half = half_period_taps(taps)
         bins.append(None if half is None else PERIOD_NS / 2 / half)
-    return results, bins, len(valid)
+        words.append(taps)
+    return results, bins, len(valid), stopped, words
 
 
 def main(folder):
     try:
         with open(os.path.join(folder, "codes.vcd")) as handle:
             scale, traces = read_vcd(handle.read())
-        with open(os.path.join(folder, "run.sp")) as handle:
-            stops = read_schedule(handle.read())
-        results, bins, count = conversions(traces, len(stops))
+        with open(os.path.join(folder, "run.log")) as handle:
+            stops, arming, delta, setup = read_log(handle.read())
+        results, bins, count, captures, words = conversions(traces, len(stops))
+        if "dclk" not in traces:
+            raise RecordError("no trace dclk")
     except (OSError, RecordError, ValueError) as error:
         print(f"top_codes: {error}", file=sys.stderr)
         return 1
@@ -238,17 +319,45 @@ def main(folder):
         print("top_codes: no TAP word holds two edges", file=sys.stderr)
         return 1
     mean_bin = sum(known) / len(known)
-    bad, intervals, spread = judge(stops, results, [mean_bin] * len(stops))
+    try:
+        bad, intervals, worst = judge(stops, results, [mean_bin if value is not None else None
+                                                       for value in bins], arming)
+    except RecordError as error:
+        print(f"top_codes: {error}", file=sys.stderr)
+        return 1
+    clock = traces["dclk"]
+    rises = [when for when in rising_edges(clock)]
+    falls = [when for when, level in clock if level == "0"]
+    margins = []
     for k, stop in enumerate(stops):
         shown = "missing" if intervals[k] is None else f"{intervals[k]:.4f} ns"
         code = "none" if results[k] is None else f"0x{results[k]:04x}"
         fields = "" if results[k] is None else \
-            " (COARSE {coarse}, FINE {fine})".format(**decode(results[k]))
-        print(f"conversion {k + 1}: stop {stop:.4f} ns, result {code}{fields}, interval {shown}")
+            " (NEAR_START {near_start:d}, COARSE {coarse}, FINE {fine})".format(**decode(results[k]))
+        kind = "arming window" if arming[k] else "window edge"
+        note = ""
+        if words[k] is not None and k < len(captures):
+            rise_tap = newest_rising(words[k])
+            if rise_tap is not None:
+                choice = counter_choice(rise_tap, mean_bin, delta)
+                try:
+                    value, side = margin(captures[k], rises if choice == "A" else falls, setup)
+                except RecordError as error:
+                    print(f"top_codes: {error}", file=sys.stderr)
+                    return 1
+                note = f", counter {choice}, margin {value * 1e3:.0f} ps past {side}"
+                if not arming[k]:
+                    margins.append(value)
+        print(f"conversion {k + 1}: stop {stop:.4f} ns ({kind}), result {code}{fields}, "
+              f"interval {shown}{note}")
     print(f"bin_from_line_ps = {mean_bin * 1e3:.2f}")
     print(f"bad_conversions = {bad}")
-    if spread is not None:
-        print(f"offset_spread_ps = {spread:.1f}")
+    if worst is None:
+        print("top_codes: fewer than two good conversions, so no line figure", file=sys.stderr)
+        return 1
+    print(f"line_distance_lsb = {worst:.2f}")
+    if margins:
+        print(f"capture_margin_ps = {min(margins) * 1e3:.0f}")
     return 0
 
 

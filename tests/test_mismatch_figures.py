@@ -14,7 +14,7 @@ import mismatch_figures as mf  # noqa: E402
 VDD = 1.08
 PS = 1e-12
 NS = 1e-9
-STOP_TIMES = [4.0 * NS + index * 1.5 * NS for index in range(8)]
+STOP_TIMES = [4.0 * NS]
 
 
 # ------------------------------------------------------------------------------
@@ -92,7 +92,7 @@ def with_bin(bins, index, value):
     return bins
 
 
-CLEAN_WORDS = [thermometer(newest) for newest in (3, 13, 4, 14, 5, 15, 6, 16)]
+CLEAN_WORDS = [thermometer(13)]
 
 # leaf 2 (taps 16 to 24) freezes 10 ps late, which shortens bin 15 by 10 ps
 LEAF_SKEW = [0, 0, 10 * PS, 0, 0, 0, 0, 0, 0]
@@ -115,7 +115,7 @@ def test_known_dnl_from_rising_edge():
     assert result["dnl_lsb"] == pytest.approx(75 / 50.75 - 1, abs=1e-3)
     assert result["freeze_skew_ps"] == pytest.approx(10, abs=0.01)
     assert result["edges"] == 1
-    assert result["codes"] == [3, 13, 4, 14, 5, 15, 6, 16]
+    assert result["codes"] == [13]
     assert result["unresolved_taps"] == 0
 
 
@@ -147,28 +147,25 @@ def test_freeze_skew_sign():
 
 
 def test_double_edge_in_one_stop():
-    words = list(CLEAN_WORDS)
-    words[5] = thermometer(15)
-    words[5][19:21] = True
+    words = [thermometer(15)]
+    words[0][19:21] = True
     result = mf.figures(bench_vectors(uniform(), uniform(), LEAF_SKEW, words), VDD)
-    assert result["counts"] == [1, 1, 1, 1, 1, 2, 1, 1]
+    assert result["counts"] == [2]
     assert result["edges"] == 2
 
 
 def test_window_is_half_a_period():
     # A second rising edge 12 taps on lies outside the 10-tap half period.
-    words = list(CLEAN_WORDS)
-    words[2] = np.zeros(72, dtype=bool)
-    words[2][0:4] = True
-    words[2][10:16] = True
+    words = [np.zeros(72, dtype=bool)]
+    words[0][0:4] = True
+    words[0][10:16] = True
     result = mf.figures(bench_vectors(uniform(), uniform(), LEAF_SKEW, words), VDD)
-    assert result["counts"][2] == 1
-    assert result["codes"][2] == 4
+    assert result["counts"][0] == 1
+    assert result["codes"][0] == 4
 
 
 def test_empty_word_counts_zero():
-    words = list(CLEAN_WORDS)
-    words[0] = np.zeros(72, dtype=bool)
+    words = [np.zeros(72, dtype=bool)]
     result = mf.figures(bench_vectors(uniform(), uniform(), LEAF_SKEW, words), VDD)
     assert result["counts"][0] == 0
     assert result["edges"] == 0
@@ -176,14 +173,14 @@ def test_empty_word_counts_zero():
 
 def test_missing_stop_fails():
     vectors = bench_vectors(uniform(), uniform(), LEAF_SKEW, CLEAN_WORDS)
-    vectors["v(stop)"] = np.where(vectors["time"] > 14 * NS, 0.0, vectors["v(stop)"])
+    vectors["v(stop)"] = np.zeros_like(vectors["v(stop)"])
     with pytest.raises(mf.MeasureError):
         mf.figures(vectors, VDD)
 
 
 def test_hold_that_never_rises_fails():
     vectors = bench_vectors(uniform(), uniform(), LEAF_SKEW, CLEAN_WORDS)
-    vectors["v(hold)"] = np.where(vectors["time"] > 10 * NS, 0.0, vectors["v(hold)"])
+    vectors["v(hold)"] = np.zeros_like(vectors["v(hold)"])
     with pytest.raises(mf.MeasureError):
         mf.figures(vectors, VDD)
 
@@ -200,7 +197,21 @@ def test_word_read_before_hold_falls():
         off = [t + 1.46 * NS for index, t in enumerate(STOP_TIMES) if words[index][tap]]
         vectors[f"v(tap{tap})"] = VDD * square(time, on, off)
     result = mf.figures(vectors, VDD)
-    assert result["counts"] == [1] * 8
+    assert result["counts"] == [1]
+
+
+def test_line_that_stays_stopped():
+    # ENABLE stays high after the stop, so RUN never rises again
+    vectors = bench_vectors(uniform(), uniform(), LEAF_SKEW, CLEAN_WORDS)
+    for leaf in range(9):
+        vectors[f"v(run{leaf})"] = np.where(vectors["time"] > 4.2 * NS, 0.0, vectors[f"v(run{leaf})"])
+    vectors["v(hold)"] = np.where(vectors["time"] > 4.6 * NS, VDD, vectors["v(hold)"])
+    for tap in range(72):
+        if CLEAN_WORDS[0][tap]:
+            vectors[f"v(tap{tap})"] = np.where(vectors["time"] > 4.7 * NS, VDD, vectors[f"v(tap{tap})"])
+    result = mf.figures(vectors, VDD)
+    assert result["counts"] == [1]
+    assert result["codes"] == [13]
 
 
 def test_missing_vector_fails():

@@ -11,8 +11,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import top_codes  # noqa: E402
 
 
-def result_word(coarse, fine, overflow=0, no_edge=0):
-    return overflow << 15 | no_edge << 13 | coarse << 7 | fine
+def result_word(coarse, fine, overflow=0, no_edge=0, near_start=0):
+    return overflow << 15 | near_start << 14 | no_edge << 13 | coarse << 7 | fine
 
 
 def make_vcd(events, names):
@@ -28,7 +28,7 @@ def make_vcd(events, names):
     return "\n".join(lines) + "\n"
 
 
-ALL_NAMES = (["dvalid", "dstopped"] + [f"dres{k}" for k in range(16)]
+ALL_NAMES = (["dclk", "dvalid", "dstopped"] + [f"dres{k}" for k in range(16)]
              + [f"dtap{k}" for k in range(72)])
 
 
@@ -73,7 +73,8 @@ def test_half_period_needs_two_edges():
 
 def test_interval_scale():
     # COARSE 2, FINE 10 at a 50 ps bin: one period and 9.5 bins
-    bad, intervals, _ = top_codes.judge([1.5], [result_word(2, 10)], [0.05])
+    bad, intervals, _ = top_codes.judge([1.5, 0.5], [result_word(2, 10), result_word(1, 10)],
+                                        [0.05, 0.05])
     assert bad == 0
     assert intervals[0] == pytest.approx(1.475)
 
@@ -95,50 +96,133 @@ def test_one_period_slip_is_bad_either_order():
 
 
 def test_missing_and_flagged_results_are_bad():
-    stops = [0.2, 0.6, 1.1]
-    words = [result_word(1, 4), result_word(1, 12, overflow=1)]
-    assert top_codes.judge(stops, words, [0.05, 0.05, 0.05])[0] == 2
+    stops = [0.2, 0.6, 1.1, 1.5]
+    words = [result_word(1, 4), result_word(1, 12, overflow=1), result_word(2, 2)]
+    assert top_codes.judge(stops, words, [0.05] * 4)[0] == 2
+
+
+def test_line_distance_in_lsb():
+    # intervals equal to the stops, but the third is 4 bins late: in order, off the line
+    stops = [0.2, 0.6, 1.1, 1.7]
+    words = [result_word(1, 4), result_word(1, 12), result_word(2, 6), result_word(2, 14)]
+    bad, _, worst = top_codes.judge(stops, words, [0.05] * 4)
+    assert bad == 0
+    # the late one is 0.2 ns, 4 bins, above the others' common offset
+    assert worst == pytest.approx(4.0)
+
+
+def test_line_distance_catches_a_late_read_that_stays_in_order():
+    # a stop 0.215 ns read 0.19 ns late is still above the stop before it
+    stops = [0.1, 0.215, 0.6, 1.1]
+    words = [result_word(1, 2), result_word(1, 9), result_word(1, 12), result_word(2, 2)]
+    bad, _, worst = top_codes.judge(stops, words, [0.05] * 4)
+    assert bad == 0
+    assert worst > 1.5
+
+
+def test_arming_window_flagged_is_good_and_unflagged_off_line_is_bad():
+    stops = [0.2, 0.6, 1.1, 1.7, -0.3]
+    good = [result_word(1, 4), result_word(1, 12), result_word(2, 2), result_word(2, 14)]
+    arming = [False] * 4 + [True]
+    flagged = good + [result_word(1, 8, near_start=1)]
+    assert top_codes.judge(stops, flagged, [0.05] * 5, arming)[0] == 0
+    # frozen at arming instead of at the stop, read without a flag
+    unflagged = good + [result_word(1, 8)]
+    assert top_codes.judge(stops, unflagged, [0.05] * 5, arming)[0] == 1
+    # a window-edge stop may never carry the flag
+    assert top_codes.judge(stops[:4], good[:3] + [result_word(2, 14, near_start=1)], [0.05] * 4)[0] == 1
+
+
+# ------------------------------------------------------------------------------
+# Margins and counter choice
+# ------------------------------------------------------------------------------
+
+def test_margin_picks_the_smaller_side():
+    changes = [1.0, 2.0, 3.0]
+    assert top_codes.margin(2.3, changes, 0.1) == (pytest.approx(0.2), "setup")
+    assert top_codes.margin(2.8, changes, 0.1) == (pytest.approx(0.2), "hold")
+
+
+def test_margin_needs_changes_on_both_sides():
+    with pytest.raises(top_codes.RecordError):
+        top_codes.margin(0.5, [1.0, 2.0], 0.1)
+
+
+def test_counter_choice_at_both_window_edges():
+    # delta_0 = 0.375 T, bin 50 ps: A from 0.625 to 1.125 ns after the rising edge
+    assert top_codes.counter_choice(14, 0.05, 0.375) == "A"   # 0.675 ns
+    assert top_codes.counter_choice(12, 0.05, 0.375) == "B"   # 0.575 ns
+    assert top_codes.counter_choice(22, 0.05, 0.375) == "A"   # 1.075 ns
+    assert top_codes.counter_choice(24, 0.05, 0.375) == "B"   # 1.175 ns
+
+
+def test_newest_rising_skips_one_bubble():
+    assert top_codes.newest_rising([1] * 6 + [0] * 10 + [1] * 56) == 6
+    assert top_codes.newest_rising([1] * 3 + [0] + [1] * 2 + [0] * 10 + [1] * 56) == 6
 
 
 # ------------------------------------------------------------------------------
 # Record reading
 # ------------------------------------------------------------------------------
 
+LOG = """corner typical
+delta_0 24
+setup_ps 110
+schedule 1 e0 1.022e-08 offset 2.0e-10 arming_window 0
+schedule 2 e0 2.022e-08 offset 1.3e-09 arming_window 0
+"""
+
+
+def clock_events(until_ns):
+    events = []
+    for k in range(until_ns):
+        events.append((k * 1_000_000 + 500_000, {"dclk": "1"}))
+        events.append((k * 1_000_000 + 1_000_000, {"dclk": "0"}))
+    return events
+
+
 def test_conversions_from_record(tmp_path):
-    events = [
-        (1_000_000, {"dstopped": "1"}),
-        (1_100_000, taps_changes(4, 14)),
-        (5_000_000, {**result_changes(result_word(1, 4)), "dvalid": "1"}),
-        (6_000_000, {"dvalid": "0", "dstopped": "0"}),
-        (9_000_000, {"dstopped": "1"}),
-        (9_100_000, taps_changes(6, 16)),
-        (13_000_000, {**result_changes(result_word(2, 6)), "dvalid": "1"}),
+    events = clock_events(16) + [
+        (1_300_000, {"dstopped": "1"}),
+        (1_400_000, taps_changes(4, 14)),
+        (5_300_000, {**result_changes(result_word(1, 4)), "dvalid": "1"}),
+        (6_300_000, {"dvalid": "0", "dstopped": "0"}),
+        (9_300_000, {"dstopped": "1"}),
+        (9_400_000, taps_changes(6, 16)),
+        (13_300_000, {**result_changes(result_word(2, 6)), "dvalid": "1"}),
     ]
+    events.sort(key=lambda event: event[0])
     (tmp_path / "codes.vcd").write_text(make_vcd(events, ALL_NAMES))
-    (tmp_path / "run.sp").write_text("* deck\n.param stop1=0.2n stop2=1.3n\n")
+    (tmp_path / "run.log").write_text(LOG)
     assert top_codes.main(str(tmp_path)) == 0
     _, traces = top_codes.read_vcd((tmp_path / "codes.vcd").read_text())
-    results, bins, count = top_codes.conversions(traces, 2)
+    results, bins, count, captures, _ = top_codes.conversions(traces, 2)
     assert count == 2
     assert results == [result_word(1, 4), result_word(2, 6)]
     assert bins == [pytest.approx(0.05), pytest.approx(0.05)]
+    assert captures == [pytest.approx(1.3), pytest.approx(9.3)]
 
 
 def test_missing_record_fails(tmp_path):
-    (tmp_path / "run.sp").write_text(".param stop1=0.2n\n")
+    (tmp_path / "run.log").write_text(LOG)
     assert top_codes.main(str(tmp_path)) == 1
 
 
 def test_garbled_record_fails(tmp_path):
     (tmp_path / "codes.vcd").write_text("$timescale 1 fs $end\n$enddefinitions $end\n#12\n1?\n")
-    (tmp_path / "run.sp").write_text(".param stop1=0.2n\n")
+    (tmp_path / "run.log").write_text(LOG)
     assert top_codes.main(str(tmp_path)) == 1
 
 
-def test_deck_without_schedule_fails(tmp_path):
+def test_log_without_schedule_fails(tmp_path):
     (tmp_path / "codes.vcd").write_text(make_vcd([], ALL_NAMES))
-    (tmp_path / "run.sp").write_text("* no stops\n")
+    (tmp_path / "run.log").write_text("corner typical\ndelta_0 24\nsetup_ps 110\n")
     assert top_codes.main(str(tmp_path)) == 1
+
+
+def test_garbled_schedule_line_fails():
+    with pytest.raises(top_codes.RecordError):
+        top_codes.read_log(LOG + "schedule 3 e0 1e-8 offset\n")
 
 
 def test_level_high_from_the_start_is_no_edge():

@@ -29,71 +29,13 @@ C {opin.sym} -600 440 0 0 {name=p21 lab=HOLD}
 C {opin.sym} -600 480 0 0 {name=p22 lab=STOPPED}
 C {iopin.sym} -600 520 0 0 {name=p23 lab=VDD}
 C {iopin.sym} -600 560 0 0 {name=p24 lab=VSS}
-T {master, holds a one once STOP has been low with ENABLE high} -40 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPSB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 260 0 0 {name=l2 lab=STOP}
-C {lab_pin.sym} 20 290 0 0 {name=l3 lab=STOPB}
-C {lab_pin.sym} 20 260 0 0 {name=l4 lab=VDD}
-T {STOP inverted for the master} 60 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MNSB w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 230 0 0 {name=l5 lab=STOPB}
-C {lab_pin.sym} 480 260 0 0 {name=l6 lab=STOP}
-C {lab_pin.sym} 520 290 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 520 260 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=MNM1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 0 {name=l9 lab=MB}
-C {lab_pin.sym} 980 260 0 0 {name=l10 lab=ENABLE}
-C {lab_pin.sym} 1020 290 0 0 {name=l11 lab=NM1}
-C {lab_pin.sym} 1020 260 0 0 {name=l12 lab=VSS}
-T {MB = not(ENABLE and (M or STOPB))} 1060 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MNM2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 0 {name=l13 lab=NM1}
-C {lab_pin.sym} 1480 260 0 0 {name=l14 lab=M}
-C {lab_pin.sym} 1520 290 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 1520 260 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MNM3 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 230 0 0 {name=l17 lab=NM1}
-C {lab_pin.sym} 1980 260 0 0 {name=l18 lab=STOPB}
-C {lab_pin.sym} 2020 290 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 2020 260 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 260 0 0 {name=MPM1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 230 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 2480 260 0 0 {name=l22 lab=ENABLE}
-C {lab_pin.sym} 2520 290 0 0 {name=l23 lab=MB}
-C {lab_pin.sym} 2520 260 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPM2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} -20 520 0 0 {name=l26 lab=M}
-C {lab_pin.sym} 20 550 0 0 {name=l27 lab=PM1}
-C {lab_pin.sym} 20 520 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 520 0 0 {name=MPM3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 490 0 0 {name=l29 lab=PM1}
-C {lab_pin.sym} 480 520 0 0 {name=l30 lab=STOPB}
-C {lab_pin.sym} 520 550 0 0 {name=l31 lab=MB}
-C {lab_pin.sym} 520 520 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 520 0 0 {name=MPM w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 490 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 980 520 0 0 {name=l34 lab=MB}
-C {lab_pin.sym} 1020 550 0 0 {name=l35 lab=M}
-C {lab_pin.sym} 1020 520 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=MNM w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 490 0 0 {name=l37 lab=M}
-C {lab_pin.sym} 1480 520 0 0 {name=l38 lab=MB}
-C {lab_pin.sym} 1520 550 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1520 520 0 0 {name=l40 lab=VSS}
-T {slave, set by the STOP rising edge, cleared while ENABLE is low} -40 780 0 0 0.3 0.3 {}
+T {stop latch, set while STOP and ENABLE are high, cleared while ENABLE is low} -40 780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MNS1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l41 lab=QB}
 C {lab_pin.sym} -20 1040 0 0 {name=l42 lab=STOP}
-C {lab_pin.sym} 20 1070 0 0 {name=l43 lab=NS1}
+C {lab_pin.sym} 20 1070 0 0 {name=l43 lab=NS2}
 C {lab_pin.sym} 20 1040 0 0 {name=l44 lab=VSS}
-T {QB = not(ENABLE and (Q or (M and STOP))), STOP nearest the output for speed} 60 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1040 0 0 {name=MNS2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1010 0 0 {name=l45 lab=NS1}
-C {lab_pin.sym} 480 1040 0 0 {name=l46 lab=M}
-C {lab_pin.sym} 520 1070 0 0 {name=l47 lab=NS2}
-C {lab_pin.sym} 520 1040 0 0 {name=l48 lab=VSS}
+T {QB = not(ENABLE and (Q or STOP)). A STOP already high when ENABLE rises sets it at once, so the conversion ends at the arming time and the logic flags it by phase} 60 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1040 0 0 {name=MNS3 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1010 0 0 {name=l49 lab=NS2}
 C {lab_pin.sym} 980 1040 0 0 {name=l50 lab=ENABLE}
@@ -116,22 +58,17 @@ C {lab_pin.sym} 2520 1010 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 2480 1040 0 0 {name=l62 lab=Q}
 C {lab_pin.sym} 2520 1070 0 0 {name=l63 lab=PS1}
 C {lab_pin.sym} 2520 1040 0 0 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 0 {name=l65 lab=PS1}
-C {lab_pin.sym} -20 1300 0 0 {name=l66 lab=M}
-C {lab_pin.sym} 20 1330 0 0 {name=l67 lab=QB}
-C {lab_pin.sym} 20 1300 0 0 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1300 0 0 {name=MPS4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1270 0 0 {name=l69 lab=PS1}
 C {lab_pin.sym} 480 1300 0 0 {name=l70 lab=STOP}
 C {lab_pin.sym} 520 1330 0 0 {name=l71 lab=QB}
 C {lab_pin.sym} 520 1300 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MPQ w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MPQ w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1270 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 980 1300 0 0 {name=l74 lab=QB}
 C {lab_pin.sym} 1020 1330 0 0 {name=l75 lab=Q}
 C {lab_pin.sym} 1020 1300 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=MNQ w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=MNQ w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1270 0 0 {name=l77 lab=Q}
 C {lab_pin.sym} 1480 1300 0 0 {name=l78 lab=QB}
 C {lab_pin.sym} 1520 1330 0 0 {name=l79 lab=VSS}
@@ -213,12 +150,12 @@ C {lab_pin.sym} 520 2570 0 0 {name=l133 lab=R2}
 C {lab_pin.sym} 480 2600 0 0 {name=l134 lab=R1}
 C {lab_pin.sym} 520 2630 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 520 2600 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2600 0 0 {name=MPBT w=96u l=0.13u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2600 0 0 {name=MPBT w=48u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2570 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 980 2600 0 0 {name=l138 lab=B1}
 C {lab_pin.sym} 1020 2630 0 0 {name=l139 lab=B2}
 C {lab_pin.sym} 1020 2600 0 0 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2600 0 0 {name=MNBT w=42u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2600 0 0 {name=MNBT w=21u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 0 {name=l141 lab=B2}
 C {lab_pin.sym} 1480 2600 0 0 {name=l142 lab=B1}
 C {lab_pin.sym} 1520 2630 0 0 {name=l143 lab=VSS}
@@ -253,22 +190,22 @@ C {lab_pin.sym} 1520 3090 0 0 {name=l161 lab=RUN0}
 C {lab_pin.sym} 1480 3120 0 0 {name=l162 lab=PR0}
 C {lab_pin.sym} 1520 3150 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1520 3120 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3120 0 0 {name=MPPB0 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3120 0 0 {name=MPPB0 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3090 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 1980 3120 0 0 {name=l166 lab=B2}
 C {lab_pin.sym} 2020 3150 0 0 {name=l167 lab=PB0}
 C {lab_pin.sym} 2020 3120 0 0 {name=l168 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3120 0 0 {name=MNPB0 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3120 0 0 {name=MNPB0 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 3090 0 0 {name=l169 lab=PB0}
 C {lab_pin.sym} 2480 3120 0 0 {name=l170 lab=B2}
 C {lab_pin.sym} 2520 3150 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 2520 3120 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=MPLB0 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=MPLB0 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} -20 3380 0 0 {name=l174 lab=PB0}
 C {lab_pin.sym} 20 3410 0 0 {name=l175 lab=RUN_B0}
 C {lab_pin.sym} 20 3380 0 0 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3380 0 0 {name=MNLB0 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3380 0 0 {name=MNLB0 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 3350 0 0 {name=l177 lab=RUN_B0}
 C {lab_pin.sym} 480 3380 0 0 {name=l178 lab=PB0}
 C {lab_pin.sym} 520 3410 0 0 {name=l179 lab=VSS}
@@ -293,22 +230,22 @@ C {lab_pin.sym} 2520 3350 0 0 {name=l193 lab=RUN1}
 C {lab_pin.sym} 2480 3380 0 0 {name=l194 lab=PR1}
 C {lab_pin.sym} 2520 3410 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 2520 3380 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPPB1 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPPB1 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} -20 3640 0 0 {name=l198 lab=B2}
 C {lab_pin.sym} 20 3670 0 0 {name=l199 lab=PB1}
 C {lab_pin.sym} 20 3640 0 0 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3640 0 0 {name=MNPB1 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3640 0 0 {name=MNPB1 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 3610 0 0 {name=l201 lab=PB1}
 C {lab_pin.sym} 480 3640 0 0 {name=l202 lab=B2}
 C {lab_pin.sym} 520 3670 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 520 3640 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3640 0 0 {name=MPLB1 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3640 0 0 {name=MPLB1 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3610 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 980 3640 0 0 {name=l206 lab=PB1}
 C {lab_pin.sym} 1020 3670 0 0 {name=l207 lab=RUN_B1}
 C {lab_pin.sym} 1020 3640 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3640 0 0 {name=MNLB1 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3640 0 0 {name=MNLB1 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3610 0 0 {name=l209 lab=RUN_B1}
 C {lab_pin.sym} 1480 3640 0 0 {name=l210 lab=PB1}
 C {lab_pin.sym} 1520 3670 0 0 {name=l211 lab=VSS}
@@ -333,22 +270,22 @@ C {lab_pin.sym} 520 3870 0 0 {name=l225 lab=RUN2}
 C {lab_pin.sym} 480 3900 0 0 {name=l226 lab=PR2}
 C {lab_pin.sym} 520 3930 0 0 {name=l227 lab=VSS}
 C {lab_pin.sym} 520 3900 0 0 {name=l228 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3900 0 0 {name=MPPB2 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3900 0 0 {name=MPPB2 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3870 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} 980 3900 0 0 {name=l230 lab=B2}
 C {lab_pin.sym} 1020 3930 0 0 {name=l231 lab=PB2}
 C {lab_pin.sym} 1020 3900 0 0 {name=l232 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=MNPB2 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=MNPB2 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3870 0 0 {name=l233 lab=PB2}
 C {lab_pin.sym} 1480 3900 0 0 {name=l234 lab=B2}
 C {lab_pin.sym} 1520 3930 0 0 {name=l235 lab=VSS}
 C {lab_pin.sym} 1520 3900 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=MPLB2 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=MPLB2 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3870 0 0 {name=l237 lab=VDD}
 C {lab_pin.sym} 1980 3900 0 0 {name=l238 lab=PB2}
 C {lab_pin.sym} 2020 3930 0 0 {name=l239 lab=RUN_B2}
 C {lab_pin.sym} 2020 3900 0 0 {name=l240 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3900 0 0 {name=MNLB2 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3900 0 0 {name=MNLB2 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 3870 0 0 {name=l241 lab=RUN_B2}
 C {lab_pin.sym} 2480 3900 0 0 {name=l242 lab=PB2}
 C {lab_pin.sym} 2520 3930 0 0 {name=l243 lab=VSS}
@@ -373,22 +310,22 @@ C {lab_pin.sym} 1520 4130 0 0 {name=l257 lab=RUN3}
 C {lab_pin.sym} 1480 4160 0 0 {name=l258 lab=PR3}
 C {lab_pin.sym} 1520 4190 0 0 {name=l259 lab=VSS}
 C {lab_pin.sym} 1520 4160 0 0 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4160 0 0 {name=MPPB3 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4160 0 0 {name=MPPB3 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4130 0 0 {name=l261 lab=VDD}
 C {lab_pin.sym} 1980 4160 0 0 {name=l262 lab=B2}
 C {lab_pin.sym} 2020 4190 0 0 {name=l263 lab=PB3}
 C {lab_pin.sym} 2020 4160 0 0 {name=l264 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4160 0 0 {name=MNPB3 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4160 0 0 {name=MNPB3 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 4130 0 0 {name=l265 lab=PB3}
 C {lab_pin.sym} 2480 4160 0 0 {name=l266 lab=B2}
 C {lab_pin.sym} 2520 4190 0 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 2520 4160 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPLB3 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPLB3 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4390 0 0 {name=l269 lab=VDD}
 C {lab_pin.sym} -20 4420 0 0 {name=l270 lab=PB3}
 C {lab_pin.sym} 20 4450 0 0 {name=l271 lab=RUN_B3}
 C {lab_pin.sym} 20 4420 0 0 {name=l272 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4420 0 0 {name=MNLB3 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4420 0 0 {name=MNLB3 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 4390 0 0 {name=l273 lab=RUN_B3}
 C {lab_pin.sym} 480 4420 0 0 {name=l274 lab=PB3}
 C {lab_pin.sym} 520 4450 0 0 {name=l275 lab=VSS}
@@ -413,22 +350,22 @@ C {lab_pin.sym} 2520 4390 0 0 {name=l289 lab=RUN4}
 C {lab_pin.sym} 2480 4420 0 0 {name=l290 lab=PR4}
 C {lab_pin.sym} 2520 4450 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 2520 4420 0 0 {name=l292 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPPB4 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPPB4 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4650 0 0 {name=l293 lab=VDD}
 C {lab_pin.sym} -20 4680 0 0 {name=l294 lab=B2}
 C {lab_pin.sym} 20 4710 0 0 {name=l295 lab=PB4}
 C {lab_pin.sym} 20 4680 0 0 {name=l296 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4680 0 0 {name=MNPB4 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4680 0 0 {name=MNPB4 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 4650 0 0 {name=l297 lab=PB4}
 C {lab_pin.sym} 480 4680 0 0 {name=l298 lab=B2}
 C {lab_pin.sym} 520 4710 0 0 {name=l299 lab=VSS}
 C {lab_pin.sym} 520 4680 0 0 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPLB4 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPLB4 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4650 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 980 4680 0 0 {name=l302 lab=PB4}
 C {lab_pin.sym} 1020 4710 0 0 {name=l303 lab=RUN_B4}
 C {lab_pin.sym} 1020 4680 0 0 {name=l304 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4680 0 0 {name=MNLB4 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4680 0 0 {name=MNLB4 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4650 0 0 {name=l305 lab=RUN_B4}
 C {lab_pin.sym} 1480 4680 0 0 {name=l306 lab=PB4}
 C {lab_pin.sym} 1520 4710 0 0 {name=l307 lab=VSS}
@@ -453,22 +390,22 @@ C {lab_pin.sym} 520 4910 0 0 {name=l321 lab=RUN5}
 C {lab_pin.sym} 480 4940 0 0 {name=l322 lab=PR5}
 C {lab_pin.sym} 520 4970 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 520 4940 0 0 {name=l324 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4940 0 0 {name=MPPB5 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4940 0 0 {name=MPPB5 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4910 0 0 {name=l325 lab=VDD}
 C {lab_pin.sym} 980 4940 0 0 {name=l326 lab=B2}
 C {lab_pin.sym} 1020 4970 0 0 {name=l327 lab=PB5}
 C {lab_pin.sym} 1020 4940 0 0 {name=l328 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4940 0 0 {name=MNPB5 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4940 0 0 {name=MNPB5 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4910 0 0 {name=l329 lab=PB5}
 C {lab_pin.sym} 1480 4940 0 0 {name=l330 lab=B2}
 C {lab_pin.sym} 1520 4970 0 0 {name=l331 lab=VSS}
 C {lab_pin.sym} 1520 4940 0 0 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4940 0 0 {name=MPLB5 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4940 0 0 {name=MPLB5 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4910 0 0 {name=l333 lab=VDD}
 C {lab_pin.sym} 1980 4940 0 0 {name=l334 lab=PB5}
 C {lab_pin.sym} 2020 4970 0 0 {name=l335 lab=RUN_B5}
 C {lab_pin.sym} 2020 4940 0 0 {name=l336 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4940 0 0 {name=MNLB5 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4940 0 0 {name=MNLB5 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 4910 0 0 {name=l337 lab=RUN_B5}
 C {lab_pin.sym} 2480 4940 0 0 {name=l338 lab=PB5}
 C {lab_pin.sym} 2520 4970 0 0 {name=l339 lab=VSS}
@@ -493,22 +430,22 @@ C {lab_pin.sym} 1520 5170 0 0 {name=l353 lab=RUN6}
 C {lab_pin.sym} 1480 5200 0 0 {name=l354 lab=PR6}
 C {lab_pin.sym} 1520 5230 0 0 {name=l355 lab=VSS}
 C {lab_pin.sym} 1520 5200 0 0 {name=l356 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5200 0 0 {name=MPPB6 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5200 0 0 {name=MPPB6 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5170 0 0 {name=l357 lab=VDD}
 C {lab_pin.sym} 1980 5200 0 0 {name=l358 lab=B2}
 C {lab_pin.sym} 2020 5230 0 0 {name=l359 lab=PB6}
 C {lab_pin.sym} 2020 5200 0 0 {name=l360 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5200 0 0 {name=MNPB6 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5200 0 0 {name=MNPB6 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 5170 0 0 {name=l361 lab=PB6}
 C {lab_pin.sym} 2480 5200 0 0 {name=l362 lab=B2}
 C {lab_pin.sym} 2520 5230 0 0 {name=l363 lab=VSS}
 C {lab_pin.sym} 2520 5200 0 0 {name=l364 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5460 0 0 {name=MPLB6 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5460 0 0 {name=MPLB6 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5430 0 0 {name=l365 lab=VDD}
 C {lab_pin.sym} -20 5460 0 0 {name=l366 lab=PB6}
 C {lab_pin.sym} 20 5490 0 0 {name=l367 lab=RUN_B6}
 C {lab_pin.sym} 20 5460 0 0 {name=l368 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 5460 0 0 {name=MNLB6 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5460 0 0 {name=MNLB6 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 5430 0 0 {name=l369 lab=RUN_B6}
 C {lab_pin.sym} 480 5460 0 0 {name=l370 lab=PB6}
 C {lab_pin.sym} 520 5490 0 0 {name=l371 lab=VSS}
@@ -533,22 +470,22 @@ C {lab_pin.sym} 2520 5430 0 0 {name=l385 lab=RUN7}
 C {lab_pin.sym} 2480 5460 0 0 {name=l386 lab=PR7}
 C {lab_pin.sym} 2520 5490 0 0 {name=l387 lab=VSS}
 C {lab_pin.sym} 2520 5460 0 0 {name=l388 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5720 0 0 {name=MPPB7 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5720 0 0 {name=MPPB7 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5690 0 0 {name=l389 lab=VDD}
 C {lab_pin.sym} -20 5720 0 0 {name=l390 lab=B2}
 C {lab_pin.sym} 20 5750 0 0 {name=l391 lab=PB7}
 C {lab_pin.sym} 20 5720 0 0 {name=l392 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 5720 0 0 {name=MNPB7 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5720 0 0 {name=MNPB7 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 5690 0 0 {name=l393 lab=PB7}
 C {lab_pin.sym} 480 5720 0 0 {name=l394 lab=B2}
 C {lab_pin.sym} 520 5750 0 0 {name=l395 lab=VSS}
 C {lab_pin.sym} 520 5720 0 0 {name=l396 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5720 0 0 {name=MPLB7 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5720 0 0 {name=MPLB7 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 5690 0 0 {name=l397 lab=VDD}
 C {lab_pin.sym} 980 5720 0 0 {name=l398 lab=PB7}
 C {lab_pin.sym} 1020 5750 0 0 {name=l399 lab=RUN_B7}
 C {lab_pin.sym} 1020 5720 0 0 {name=l400 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5720 0 0 {name=MNLB7 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5720 0 0 {name=MNLB7 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5690 0 0 {name=l401 lab=RUN_B7}
 C {lab_pin.sym} 1480 5720 0 0 {name=l402 lab=PB7}
 C {lab_pin.sym} 1520 5750 0 0 {name=l403 lab=VSS}
@@ -573,80 +510,71 @@ C {lab_pin.sym} 520 5950 0 0 {name=l417 lab=RUN8}
 C {lab_pin.sym} 480 5980 0 0 {name=l418 lab=PR8}
 C {lab_pin.sym} 520 6010 0 0 {name=l419 lab=VSS}
 C {lab_pin.sym} 520 5980 0 0 {name=l420 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5980 0 0 {name=MPPB8 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5980 0 0 {name=MPPB8 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 5950 0 0 {name=l421 lab=VDD}
 C {lab_pin.sym} 980 5980 0 0 {name=l422 lab=B2}
 C {lab_pin.sym} 1020 6010 0 0 {name=l423 lab=PB8}
 C {lab_pin.sym} 1020 5980 0 0 {name=l424 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5980 0 0 {name=MNPB8 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5980 0 0 {name=MNPB8 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5950 0 0 {name=l425 lab=PB8}
 C {lab_pin.sym} 1480 5980 0 0 {name=l426 lab=B2}
 C {lab_pin.sym} 1520 6010 0 0 {name=l427 lab=VSS}
 C {lab_pin.sym} 1520 5980 0 0 {name=l428 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5980 0 0 {name=MPLB8 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5980 0 0 {name=MPLB8 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5950 0 0 {name=l429 lab=VDD}
 C {lab_pin.sym} 1980 5980 0 0 {name=l430 lab=PB8}
 C {lab_pin.sym} 2020 6010 0 0 {name=l431 lab=RUN_B8}
 C {lab_pin.sym} 2020 5980 0 0 {name=l432 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5980 0 0 {name=MNLB8 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5980 0 0 {name=MNLB8 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 5950 0 0 {name=l433 lab=RUN_B8}
 C {lab_pin.sym} 2480 5980 0 0 {name=l434 lab=PB8}
 C {lab_pin.sym} 2520 6010 0 0 {name=l435 lab=VSS}
 C {lab_pin.sym} 2520 5980 0 0 {name=l436 lab=VSS}
 T {HOLD and STOPPED buffers} -40 6240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6500 0 0 {name=MPH1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6500 0 0 {name=MPH1 w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6470 0 0 {name=l437 lab=VDD}
 C {lab_pin.sym} -20 6500 0 0 {name=l438 lab=Q}
 C {lab_pin.sym} 20 6530 0 0 {name=l439 lab=H1}
 C {lab_pin.sym} 20 6500 0 0 {name=l440 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 6500 0 0 {name=MNH1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 6500 0 0 {name=MNH1 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 6470 0 0 {name=l441 lab=H1}
 C {lab_pin.sym} 480 6500 0 0 {name=l442 lab=Q}
 C {lab_pin.sym} 520 6530 0 0 {name=l443 lab=VSS}
 C {lab_pin.sym} 520 6500 0 0 {name=l444 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 6500 0 0 {name=MPH2 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 6500 0 0 {name=MPH2 w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 6470 0 0 {name=l445 lab=VDD}
 C {lab_pin.sym} 980 6500 0 0 {name=l446 lab=H1}
 C {lab_pin.sym} 1020 6530 0 0 {name=l447 lab=HOLD}
 C {lab_pin.sym} 1020 6500 0 0 {name=l448 lab=VDD}
-T {drives 144 tap buffer gates (72 read, 72 balance) and their route, edge not critical} 1060 6460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 6500 0 0 {name=MNH2 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives 144 tap buffer gates and their route, 100 ps edge at slow_hot} 1060 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 6500 0 0 {name=MNH2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 6470 0 0 {name=l449 lab=HOLD}
 C {lab_pin.sym} 1480 6500 0 0 {name=l450 lab=H1}
 C {lab_pin.sym} 1520 6530 0 0 {name=l451 lab=VSS}
 C {lab_pin.sym} 1520 6500 0 0 {name=l452 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 6500 0 0 {name=MPST1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 6500 0 0 {name=MPST1 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 6470 0 0 {name=l453 lab=VDD}
 C {lab_pin.sym} 1980 6500 0 0 {name=l454 lab=Q}
 C {lab_pin.sym} 2020 6530 0 0 {name=l455 lab=ST1}
 C {lab_pin.sym} 2020 6500 0 0 {name=l456 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 6500 0 0 {name=MNST1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 6500 0 0 {name=MNST1 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 6470 0 0 {name=l457 lab=ST1}
 C {lab_pin.sym} 2480 6500 0 0 {name=l458 lab=Q}
 C {lab_pin.sym} 2520 6530 0 0 {name=l459 lab=VSS}
 C {lab_pin.sym} 2520 6500 0 0 {name=l460 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6760 0 0 {name=MPST2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6760 0 0 {name=MPST2 w=10u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6730 0 0 {name=l461 lab=VDD}
 C {lab_pin.sym} -20 6760 0 0 {name=l462 lab=ST1}
 C {lab_pin.sym} 20 6790 0 0 {name=l463 lab=STOPPED}
 C {lab_pin.sym} 20 6760 0 0 {name=l464 lab=VDD}
-T {drives one flip-flop input and its route} 60 6720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 6760 0 0 {name=MNST2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the capture clock and its route, 60 ps edge at slow_hot} 60 6720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 6760 0 0 {name=MNST2 w=5u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 6730 0 0 {name=l465 lab=STOPPED}
 C {lab_pin.sym} 480 6760 0 0 {name=l466 lab=ST1}
 C {lab_pin.sym} 520 6790 0 0 {name=l467 lab=VSS}
 C {lab_pin.sym} 520 6760 0 0 {name=l468 lab=VSS}
 T {wire loads, estimated until drawn} -40 7020 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 7280 0 0 {name=CWSTOPB model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 7250 0 0 {name=l469 lab=STOPB}
-C {lab_pin.sym} 0 7310 0 0 {name=l470 lab=VSS}
 T {10 to 30 um of route at 0.1 fF/um} 40 7240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 7280 0 0 {name=CWMB model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 7250 0 0 {name=l471 lab=MB}
-C {lab_pin.sym} 500 7310 0 0 {name=l472 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 7280 0 0 {name=CWM model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 7250 0 0 {name=l473 lab=M}
-C {lab_pin.sym} 1000 7310 0 0 {name=l474 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1500 7280 0 0 {name=CWQB model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1500 7250 0 0 {name=l475 lab=QB}
 C {lab_pin.sym} 1500 7310 0 0 {name=l476 lab=VSS}
