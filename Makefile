@@ -28,8 +28,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+include layout/Makefile.inc
+
 .PHONY: build demo signoff tests test
-build: netlists cosim
+build: netlists cosim layout
 
 # whole circuit at typical, eight conversions and the rows they hold
 demo: build
@@ -53,13 +55,6 @@ test: build signoff tests
 # ------------------------------------------------------------------------------
 # Block targets
 # ------------------------------------------------------------------------------
-
-.PHONY: cell
-# one delay cell between line neighbours: bin, regeneration, spread
-cell: build/xschem/delay_cell.spice build/xschem/tap_buffer.spice
-	@for corner in slow_hot slow_cold fast_cold typical; do \
-	  signoff sim signoff/luzem.toml cell --corner $$corner | grep '^cell'; \
-	done
 
 # ------------------------------------------------------------------------------
 # Conversion control logic

@@ -3,7 +3,6 @@ LUZEM delay line bench
 * line.sp  line span, mean bin and running current
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/tdc_line.sp
 
 .param period = 1n
 .csparam vsup = {vdd}
@@ -128,11 +127,19 @@ xrt69  tap69  0 cparasitic C=4.5f
 xrt70  tap70  0 cparasitic C=4.5f
 xrt71  tap71  0 cparasitic C=4.5f
 
+* reltol 1e-3 gave the same mean bin as 1e-4 on the schematic line at slow_hot
+* (49.304 ps both), so the looser tolerance is kept for run time.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save v(xline.p2) v(xline.p10) v(xline.p18) v(xline.p26) v(xline.p34) v(xline.p42) v(xline.p50) v(xline.p58) v(xline.p66) v(xline.n73) i(vline)
 let vh = vsup / 2
-tran 1p 8n 0 2p
+* The operating point of the line with its samplers fails at some corners and
+* samples (timestep too small in gmin and source stepping), so the run starts
+* from zero with uic. The clock and ENABLE low settle every node within the
+* first nanosecond, before anything is measured.
+tran 1p 8n 0 2p uic
 
 * ------------------------------------------------------------------------------
 * Same clock edge from tap 0 to tap 71

@@ -3,7 +3,6 @@ LUZEM delay line mismatch bench
 * mismatch.sp  edge decoding and DNL of one mismatch sample
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/tdc_line.sp
 
 .param period = 1n
 
@@ -202,6 +201,10 @@ xrt69  tap69  0 cparasitic C=3f
 xrt70  tap70  0 cparasitic C=3f
 xrt71  tap71  0 cparasitic C=3f
 
+* reltol 1e-3 gave the same mean bin as 1e-4 on the schematic line at slow_hot
+* (49.304 ps both), so the looser tolerance is kept for run time.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 set filetype=binary
@@ -246,7 +249,11 @@ echo stop_at $&t_stop
 
 * a raw file left by an earlier run must not reach the measurement
 shell rm -f mismatch.raw
-tran 1p $&t_end 0 2p
+* The operating point of the line with its samplers fails at some corners and
+* samples (timestep too small in gmin and source stepping), so the run starts
+* from zero with uic. The clock and ENABLE low settle every node within the
+* first nanosecond, before anything is measured.
+tran 1p $&t_end 0 2p uic
 write mismatch.raw
 .endc
 .end

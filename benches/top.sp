@@ -3,25 +3,28 @@ LUZEM whole circuit, eight conversions across two clock periods
 * top.sp  Whole circuit with its logic in d_cosim
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/tdc_line.sp
 .include $ROOT/spice/luzem_core.sp
 
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
 
-* One ARM starts continuous mode, so each conversion flushes straight after the
-* last and E0 of conversion k + 1 follows from the stop of conversion k. Stops
-* are offsets from E0 at the STOP pins, set in the control section from the
-* corner's stop path and line entry delays so that the freeze lands on the A/B
-* window edges of that corner. CONFIG[7] falls after the last E0, so the run ends
-* idle with the line stopped.
+* ARM every 11 cycles. The logic samples ARM at the clock edge after it and
+* raises ENABLE on the 7th edge after that one (E0), so E0 at the CLK pin is the
+* clock edge at 10.22 ns plus 11 ns per conversion. Stops are offsets from E0 at
+* the STOP pins, set in the control section from the corner's stop path and
+* line entry delays so that the freeze lands on the A/B window edges of that
+* corner. At typical a ninth ARM then starts continuous mode against a running
+* stop clock, for the supply over whole conversion cycles.
 .param period = 1n
 .param e01    = 10.22n
 .csparam e0_first = {e01}
 .csparam vsup = {vdd}
+.param armstep = 11n
+.csparam e0_step = {armstep}
 .param stop1=1n stop2=1n stop3=1n stop4=1n stop5=1n stop6=1n stop7=1n stop8=1n
-.param e02=20n e03=30n e04=40n e05=50n e06=60n e07=70n e08=80n t_end=100n
+.param t_cont = 1u
+.param t_end  = 100n
 .param latency = 434p
 
 * 250 mV differential, each leg between VDD and VDD - 125 mV, 3 ns pulses
@@ -29,8 +32,14 @@ LUZEM whole circuit, eight conversions across two clock periods
 .param edge  = 40p
 .param width = 3n
 
-* CONFIG is 1 0 delta_0: continuous mode, ENABLE on E0, delta_0 in 1/64 period
-.param delta = 24
+* CONFIG is 0 0 delta_0 (ARM mode, ENABLE on E0, delta_0 in 1/64 period), and
+* CONFIG[7] rises before the ninth ARM at typical. delta_0 = 28/64 holds both
+* capture margins: the freeze phase at which A changes is about 0.30 ns at
+* typical, 0.47 ns at the slow corners and 0.22 ns at fast_cold (counter latency
+* less line entry plus the lead of STOPPED over RUN), so A's window from
+* delta_0 + T/4 to delta_0 + 3T/4 clears the slow setup (0.19 ns) and the fast
+* hold by about 30 ps each.
+.param delta = 28
 .csparam delta_0 = {delta}
 
 * ------------------------------------------------------------------------------
@@ -60,11 +69,12 @@ xclk   clk clk_in vddd 0 sg13g2_buf_8
 
 vreset reset_src 0 pwl(0 0 1.1n 0 1.14n {vdd})
 xreset reset_n reset_src vddd 0 sg13g2_buf_1
-varm   arm_src 0 pwl(0 0 3.2n 0 {3.2n + edge} {vdd} 6.2n {vdd} {6.2n + edge} 0)
-xarm   arm arm_src vddd 0 sg13g2_buf_1
+varm   arm_src 0 pulse(0 {vdd} 3.2n {edge} {edge} 3n {armstep} 8)
+varm2  arm_all arm_src pwl(0 0 {t_cont - 1n} 0 {t_cont - 1n + edge} {vdd} {t_cont + 2n} {vdd} {t_cont + 2n + edge} 0)
+xarm   arm arm_all vddd 0 sg13g2_buf_1
 
 * host register bits of CONFIG
-vcfg7  cfg7 0 pwl(0 {vdd} {e08 + 1n} {vdd} {e08 + 1n + edge} 0)
+vcfg7  cfg7 0 pwl(0 0 {t_cont - 2n} 0 {t_cont - 2n + edge} {vdd})
 vcfg5  cfg5 0 {delta >= 32 ? vdd : 0}
 vcfg4  cfg4 0 {delta % 32 >= 16 ? vdd : 0}
 vcfg3  cfg3 0 {delta % 16 >= 8 ? vdd : 0}
@@ -74,27 +84,30 @@ vcfg0  cfg0 0 {delta % 2 >= 1 ? vdd : 0}
 
 * CML stop legs through 50 ohm
 vstopp stop_p_src 0 pwl(0 {vdd-swing}
-+ {e01+stop1} {vdd-swing} {e01+stop1+edge} {vdd} {e01+stop1+width} {vdd} {e01+stop1+width+edge} {vdd-swing}
-+ {e02+stop2} {vdd-swing} {e02+stop2+edge} {vdd} {e02+stop2+width} {vdd} {e02+stop2+width+edge} {vdd-swing}
-+ {e03+stop3} {vdd-swing} {e03+stop3+edge} {vdd} {e03+stop3+width} {vdd} {e03+stop3+width+edge} {vdd-swing}
-+ {e04+stop4} {vdd-swing} {e04+stop4+edge} {vdd} {e04+stop4+width} {vdd} {e04+stop4+width+edge} {vdd-swing}
-+ {e05+stop5} {vdd-swing} {e05+stop5+edge} {vdd} {e05+stop5+width} {vdd} {e05+stop5+width+edge} {vdd-swing}
-+ {e06+stop6} {vdd-swing} {e06+stop6+edge} {vdd} {e06+stop6+width} {vdd} {e06+stop6+width+edge} {vdd-swing}
-+ {e07+stop7} {vdd-swing} {e07+stop7+edge} {vdd} {e07+stop7+width} {vdd} {e07+stop7+width+edge} {vdd-swing}
-+ {e08+stop8} {vdd-swing} {e08+stop8+edge} {vdd} {e08+stop8+width} {vdd} {e08+stop8+width+edge} {vdd-swing}
++ {e01+0*armstep+stop1} {vdd-swing} {e01+0*armstep+stop1+edge} {vdd} {e01+0*armstep+stop1+width} {vdd} {e01+0*armstep+stop1+width+edge} {vdd-swing}
++ {e01+1*armstep+stop2} {vdd-swing} {e01+1*armstep+stop2+edge} {vdd} {e01+1*armstep+stop2+width} {vdd} {e01+1*armstep+stop2+width+edge} {vdd-swing}
++ {e01+2*armstep+stop3} {vdd-swing} {e01+2*armstep+stop3+edge} {vdd} {e01+2*armstep+stop3+width} {vdd} {e01+2*armstep+stop3+width+edge} {vdd-swing}
++ {e01+3*armstep+stop4} {vdd-swing} {e01+3*armstep+stop4+edge} {vdd} {e01+3*armstep+stop4+width} {vdd} {e01+3*armstep+stop4+width+edge} {vdd-swing}
++ {e01+4*armstep+stop5} {vdd-swing} {e01+4*armstep+stop5+edge} {vdd} {e01+4*armstep+stop5+width} {vdd} {e01+4*armstep+stop5+width+edge} {vdd-swing}
++ {e01+5*armstep+stop6} {vdd-swing} {e01+5*armstep+stop6+edge} {vdd} {e01+5*armstep+stop6+width} {vdd} {e01+5*armstep+stop6+width+edge} {vdd-swing}
++ {e01+6*armstep+stop7} {vdd-swing} {e01+6*armstep+stop7+edge} {vdd} {e01+6*armstep+stop7+width} {vdd} {e01+6*armstep+stop7+width+edge} {vdd-swing}
++ {e01+7*armstep+stop8} {vdd-swing} {e01+7*armstep+stop8+edge} {vdd} {e01+7*armstep+stop8+width} {vdd} {e01+7*armstep+stop8+width+edge} {vdd-swing}
 + )
 vstopn stop_n_src 0 pwl(0 {vdd}
-+ {e01+stop1} {vdd} {e01+stop1+edge} {vdd-swing} {e01+stop1+width} {vdd-swing} {e01+stop1+width+edge} {vdd}
-+ {e02+stop2} {vdd} {e02+stop2+edge} {vdd-swing} {e02+stop2+width} {vdd-swing} {e02+stop2+width+edge} {vdd}
-+ {e03+stop3} {vdd} {e03+stop3+edge} {vdd-swing} {e03+stop3+width} {vdd-swing} {e03+stop3+width+edge} {vdd}
-+ {e04+stop4} {vdd} {e04+stop4+edge} {vdd-swing} {e04+stop4+width} {vdd-swing} {e04+stop4+width+edge} {vdd}
-+ {e05+stop5} {vdd} {e05+stop5+edge} {vdd-swing} {e05+stop5+width} {vdd-swing} {e05+stop5+width+edge} {vdd}
-+ {e06+stop6} {vdd} {e06+stop6+edge} {vdd-swing} {e06+stop6+width} {vdd-swing} {e06+stop6+width+edge} {vdd}
-+ {e07+stop7} {vdd} {e07+stop7+edge} {vdd-swing} {e07+stop7+width} {vdd-swing} {e07+stop7+width+edge} {vdd}
-+ {e08+stop8} {vdd} {e08+stop8+edge} {vdd-swing} {e08+stop8+width} {vdd-swing} {e08+stop8+width+edge} {vdd}
++ {e01+0*armstep+stop1} {vdd} {e01+0*armstep+stop1+edge} {vdd-swing} {e01+0*armstep+stop1+width} {vdd-swing} {e01+0*armstep+stop1+width+edge} {vdd}
++ {e01+1*armstep+stop2} {vdd} {e01+1*armstep+stop2+edge} {vdd-swing} {e01+1*armstep+stop2+width} {vdd-swing} {e01+1*armstep+stop2+width+edge} {vdd}
++ {e01+2*armstep+stop3} {vdd} {e01+2*armstep+stop3+edge} {vdd-swing} {e01+2*armstep+stop3+width} {vdd-swing} {e01+2*armstep+stop3+width+edge} {vdd}
++ {e01+3*armstep+stop4} {vdd} {e01+3*armstep+stop4+edge} {vdd-swing} {e01+3*armstep+stop4+width} {vdd-swing} {e01+3*armstep+stop4+width+edge} {vdd}
++ {e01+4*armstep+stop5} {vdd} {e01+4*armstep+stop5+edge} {vdd-swing} {e01+4*armstep+stop5+width} {vdd-swing} {e01+4*armstep+stop5+width+edge} {vdd}
++ {e01+5*armstep+stop6} {vdd} {e01+5*armstep+stop6+edge} {vdd-swing} {e01+5*armstep+stop6+width} {vdd-swing} {e01+5*armstep+stop6+width+edge} {vdd}
++ {e01+6*armstep+stop7} {vdd} {e01+6*armstep+stop7+edge} {vdd-swing} {e01+6*armstep+stop7+width} {vdd-swing} {e01+6*armstep+stop7+width+edge} {vdd}
++ {e01+7*armstep+stop8} {vdd} {e01+7*armstep+stop8+edge} {vdd-swing} {e01+7*armstep+stop8+width} {vdd-swing} {e01+7*armstep+stop8+width+edge} {vdd}
 + )
-rstopp stop_p_src stop_p 50
-rstopn stop_n_src stop_n 50
+* running stop clock of the continuous part, at typical only
+vcontp stop_p_cont stop_p_src pulse(0 {swing} {t_cont} {edge} {edge} 0.645n 1.37n)
+vcontn stop_n_cont stop_n_src pulse(0 {-swing} {t_cont} {edge} {edge} 0.645n 1.37n)
+rstopp stop_p_cont stop_p 50
+rstopn stop_n_cont stop_n 50
 
 * 20 uA bias from a source of 1 Mohm output resistance
 ibias  vddd ibias 20u
@@ -326,56 +339,51 @@ set num_threads=1
 * 20 fF, then 40 clock pins and 40 fF) and clock to Q of sg13g2_dfrbpq_1 into
 * 10 fF at a 50 ps clock slew. setup is that library's D setup of
 * sg13g2_dfrbpq_1 at its smallest slews; hold is taken as zero, above the
-* library's negative figures. The delays below are this bench's own, printed
-* for every conversion: STOP pins to RUN0 (stop_path), to STOPPED
-* (stopped_path) and to the stop latch input (comparator), CLK pin to the first
-* rising crossing of tap 0 (line_entry), and E0 to ENABLE at the core (arming).
+* library's negative figures. The delays below come from the comparator and
+* tree benches and from this bench, which prints its own for every conversion:
+* STOP pins to RUN0 (stop_path), to the stop latch input (comparator), CLK pin
+* to the first rising crossing of tap 0 (line_entry), and E0 to ENABLE at the
+* core (arming).
 if vsup gt 1.26
   set corner = fast_cold
-  let latency      = 291e-12
-  let setup        = 80e-12
-  let stop_path    = 560e-12
-  let stopped_path = 600e-12
-  let comparator   = 300e-12
-  let line_entry   = 140e-12
-  let arming       = 340e-12
+  let latency    = 291e-12
+  let setup      = 80e-12
+  let stop_path  = 546e-12
+  let comparator = 309e-12
+  let line_entry = 160e-12
+  let arming     = 370e-12
 else
   if vsup lt 1.14
     let latency = 668e-12
     let setup   = 190e-12
+    let arming  = 840e-12
+    let line_entry = 380e-12
     if $temp gt 30
       set corner = slow_hot
-      let stop_path    = 1150e-12
-      let stopped_path = 1200e-12
-      let comparator   = 580e-12
-      let line_entry   = 350e-12
-      let arming       = 750e-12
+      let stop_path  = 1059e-12
+      let comparator = 524e-12
     else
       set corner = slow_cold
-      let stop_path    = 1100e-12
-      let stopped_path = 1150e-12
-      let comparator   = 530e-12
-      let line_entry   = 350e-12
-      let arming       = 750e-12
+      let stop_path  = 1086e-12
+      let comparator = 553e-12
     end
   else
     set corner = typical
-    let latency      = 434e-12
-    let setup        = 110e-12
-    let stop_path    = 740e-12
-    let stopped_path = 790e-12
-    let comparator   = 400e-12
-    let line_entry   = 220e-12
-    let arming       = 500e-12
+    let latency    = 434e-12
+    let setup      = 110e-12
+    let stop_path  = 741e-12
+    let comparator = 398e-12
+    let line_entry = 245e-12
+    let arming     = 551e-12
   end
 end
 
 * Freeze times after E0 at the CLK pin. The encoder reads A while the freeze
 * lies between delta_0 + T/4 and delta_0 + 3T/4 after a rising edge at tap 0,
 * so stops 1 and 3 to 6 sit 20 ps either side of those edges. Stop 2 comes
-* early, right after a long conversion, where A is changing and B is read.
-* Stops 7 and 8 reach the stop latch 30 ps after and 100 ps before it is
-* armed, so they must come out correct or flagged.
+* early, after a long conversion, where A is changing and B is read. Stops 7
+* and 8 reach the stop latch 30 ps after and 100 ps before it is armed, so they
+* must come out correct or flagged.
 let t = 1e-9
 let window = delta_0/64*t + line_entry
 let early = floor((arming + 150e-12 - window)/t) + 1
@@ -390,17 +398,24 @@ let offset = freeze - stop_path
 let offset[6] = arming + 30e-12 - comparator
 let offset[7] = arming - 100e-12 - comparator
 
-* E0 of the next conversion: STOPPED passes two synchronising flip-flops, the
-* sequencer leaves WAIT on the next clock, and the flush and the ENABLE
-* register take five more.
 let e0 = vector(8)
-let e0[0] = e0_first
 let k = 0
-while k lt 7
-  let e0[k + 1] = e0[k] + t*(floor((offset[k] + stopped_path - latency)/t) + 8)
+while k lt 8
+  let e0[k] = e0_first + k*e0_step
   let k = k + 1
 end
-let finish = e0[7] + 25e-9
+
+* The results of the judged conversions are out 24 ns after the last E0. At
+* typical the continuous part starts 4 ns after it and runs three more cycles.
+let judge_until = e0[7] + 30e-9
+let t_cont = 1e-6
+let finish = e0[7] + 26e-9
+if vsup gt 1.14
+  if vsup lt 1.26
+    let t_cont = e0[7] + 4e-9
+    let finish = e0[7] + 44e-9
+  end
+end
 
 let value = offset[0]
 alterparam stop1 = $&value
@@ -418,26 +433,14 @@ let value = offset[6]
 alterparam stop7 = $&value
 let value = offset[7]
 alterparam stop8 = $&value
-let value = e0[1]
-alterparam e02 = $&value
-let value = e0[2]
-alterparam e03 = $&value
-let value = e0[3]
-alterparam e04 = $&value
-let value = e0[4]
-alterparam e05 = $&value
-let value = e0[5]
-alterparam e06 = $&value
-let value = e0[6]
-alterparam e07 = $&value
-let value = e0[7]
-alterparam e08 = $&value
 alterparam latency = $&latency
+alterparam t_cont = $&t_cont
 alterparam t_end = $&finish
 let setup_ps = setup*1e12
 echo corner $corner
 echo delta_0 $&delta_0
 echo setup_ps $&setup_ps
+echo judge_until $&judge_until
 let k = 0
 while k lt 8
   let conversion = k + 1
@@ -499,16 +502,22 @@ while k lt 8
   let k = k + 1
 end
 
-* supply over seven whole conversion cycles in continuous mode
-let e0_last = e0[7]
-meas tran cycles avg i(vcore) from=$&e0_first to=$&e0_last
-let idd_cycle = -cycles*1e3
+* supply over three whole conversion cycles in continuous mode, at typical
 let idd_ma = idd_worst
-if idd_cycle gt idd_ma
-  let idd_ma = idd_cycle
+if t_cont lt 1e-6
+  let from = t_cont - 1e-9
+  meas tran cycle_start when v(enable)=$&vhalf rise=1 td=$&from
+  meas tran cycle_end when v(enable)=$&vhalf rise=4 td=$&from
+  meas tran cycles avg i(vcore) from=$&cycle_start to=$&cycle_end
+  let idd_cycle = -cycles*1e3
+  let cycle_ns = (cycle_end - cycle_start)*1e9/3
+  echo continuous cycle $&cycle_ns ns
+  echo idd_cycle_ma = $&idd_cycle
+  if idd_cycle gt idd_ma
+    let idd_ma = idd_cycle
+  end
 end
 echo idd_conversion_ma = $&idd_worst
-echo idd_cycle_ma = $&idd_cycle
 echo idd_ma = $&idd_ma
 .endc
 

@@ -145,12 +145,14 @@ def half_period_taps(taps):
 def read_log(log):
     """Schedule and constants from the deck's log.
 
-    Returns (stops, arming, delta_0 in periods, setup in ns): stops[k] is the
-    offset of conversion k + 1 from its E0 in ns, arming[k] is True for a stop
-    that reaches the stop latch in its arming window.
+    Returns (stops, arming, delta_0 in periods, setup in ns, judge_until in ns):
+    stops[k] is the offset of conversion k + 1 from its E0 in ns, arming[k] is
+    True for a stop that reaches the stop latch in its arming window, and
+    records after judge_until belong to the continuous part, which is not
+    judged.
     """
     rows = {}
-    delta = setup = None
+    delta = setup = until = None
     for line in log.splitlines():
         words = line.split()
         if not words:
@@ -163,13 +165,16 @@ def read_log(log):
             delta = float(words[1]) / 64
         elif words[0] == "setup_ps" and len(words) == 2:
             setup = float(words[1]) * 1e-3
+        elif words[0] == "judge_until" and len(words) == 2:
+            until = float(words[1]) * 1e9
     if not rows:
         raise RecordError("no schedule in the log")
     if sorted(rows) != list(range(1, len(rows) + 1)):
         raise RecordError("schedule rows are not 1..N")
-    if delta is None or setup is None:
-        raise RecordError("no delta_0 or setup_ps in the log")
-    return [rows[k][0] for k in sorted(rows)], [rows[k][1] for k in sorted(rows)], delta, setup
+    if delta is None or setup is None or until is None:
+        raise RecordError("no delta_0, setup_ps or judge_until in the log")
+    return ([rows[k][0] for k in sorted(rows)], [rows[k][1] for k in sorted(rows)], delta, setup,
+            until)
 
 
 def decode(result):
@@ -277,14 +282,14 @@ def counter_choice(rise_tap, bin_ns, delta):
     return "A" if PERIOD_NS / 4 <= since <= 3 * PERIOD_NS / 4 else "B"
 
 
-def conversions(traces, stop_count):
+def conversions(traces, stop_count, until=float("inf")):
     result_names = [f"dres{k}" for k in range(15, -1, -1)]
     tap_names = [f"dtap{k}" for k in range(TAP_COUNT - 1, -1, -1)]
     for name in ["dvalid", "dstopped"] + result_names + tap_names:
         if name not in traces:
             raise RecordError(f"no trace {name}")
-    valid = rising_edges(traces["dvalid"])
-    stopped = rising_edges(traces["dstopped"])
+    valid = [when for when in rising_edges(traces["dvalid"]) if when < until]
+    stopped = [when for when in rising_edges(traces["dstopped"]) if when < until][:stop_count]
     results, bins, words = [], [], []
     for k in range(stop_count):
         results.append(word_at(traces, result_names, valid[k]) if k < len(valid) else None)
@@ -304,8 +309,8 @@ def main(folder):
         with open(os.path.join(folder, "codes.vcd")) as handle:
             scale, traces = read_vcd(handle.read())
         with open(os.path.join(folder, "run.log")) as handle:
-            stops, arming, delta, setup = read_log(handle.read())
-        results, bins, count, captures, words = conversions(traces, len(stops))
+            stops, arming, delta, setup, until = read_log(handle.read())
+        results, bins, count, captures, words = conversions(traces, len(stops), until)
         if "dclk" not in traces:
             raise RecordError("no trace dclk")
     except (OSError, RecordError, ValueError) as error:

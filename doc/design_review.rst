@@ -157,3 +157,117 @@ schematic at slow_cold and slow_hot.
      - Kept in the ``mismatch`` bench. Each bin is taken from tap crossing times in the running line less the
        freeze time of its RUN leaf, with RUN from the real stop tree under mismatch. The latch offset is not in
        the figure yet, which the bench states.
+
+4. Review of the first cut and of the revised plan
+==================================================
+
+The first cut was reviewed by reading its netlists, benches and documents and by
+rerunning some of its benches (S1 to S10). The revised plan was then read once
+more against the kit's Liberty and the first cut's figures (P1 to P5). The table
+below gives each case in the project's words, its severity, what the design now
+does, and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The latching cell missed both rows at once: bin 71.5 ps at slow_hot, 1 mV resolved in 410 to 454 ps
+       at slow_cold, with the rails on a plateau near 0.72 V for about 130 ps after RUN.
+     - blocking
+     - A study of three latch families and a second round (``doc/failures.rst``, section 6). The chosen
+       sampler cell gives 49.3 ps on the schematic line, but its resolve stays near 480 ps, and the drawn
+       line adds wire. Both rows stay pending with the study's records.
+     - ``line`` and ``latch`` benches, ``line_alone`` on the drawn line
+   * - S2
+     - The resolved cell drew 110 to 319 uA through its pull-ups, 8 to 24 mA for the stopped line.
+     - serious
+     - The sampler cell has no pull-up. Once decided, each node is held by one device and no path stays on:
+       0.70 to 2.47 uA a cell 1 ns after RUN on the study bench.
+     - study bench (section 6.2); ``top`` bench, whole-cycle supply figure
+   * - S3
+     - The top bench used the typical counter latency and window edges at every corner, and judged only the
+       order of codes, so a stop read 0.19 ns late passed.
+     - serious
+     - The clock bridge carries the latency of the corner's Liberty, one ``delta_0`` (24/64) serves every
+       corner, stops sit 20 ps either side of that corner's window edges, each capture margin less setup or
+       hold is printed, and each interval must lie within 1.5 LSB of a line of slope one through the others.
+     - ``top`` bench at every corner; project row ``function_linearity``
+   * - S4
+     - The stop path took 1.10 to 1.15 ns at the slow corners, and the comparator bench had no timing margin
+       left.
+     - minor
+     - The lighter cell load shortened the tree; RUN0 now falls 0.53 ns after STOP at slow_hot.
+     - ``tree`` and ``comparator`` benches
+   * - S5
+     - The latch bench window assumed an older tree delay, and one mismatch sample failed its operating
+       point.
+     - serious
+     - The latch bench runs until RUN0 has fallen and takes its bracket from that run. The line benches start
+       from zero (``uic``) because the operating point of the line with its samplers fails at some corners.
+     - ``latch`` and ``mismatch`` rows
+   * - S6
+     - CI took 60 minutes on 8 cores and about 460 CPU-minutes.
+     - serious
+     - The mismatch bench takes one stop a sample of about 5 ns, the latch bench a drawn slice of nine taps,
+       and the line bench capacitor tap loads. The whole-circuit bench still dominates (README, CPU table).
+     - CI run time
+   * - S7
+     - The error budget with cell and comparator jitter from ``.noise`` was not built.
+     - serious
+     - The ``noise`` bench gives the comparator's first-stage jitter as an estimate. The cell's share is
+       not estimated yet.
+     - ``noise`` bench, README budget
+   * - S8
+     - Every bench included the kit's cells by a path of one machine.
+     - minor
+     - Kit cells come in through ``[spice] include`` with ``$PDK_ROOT``.
+     - every bench
+   * - S9
+     - A stop that reached the stop latch before it was armed was held and released at arming, or lost, and
+       NEAR_START was never set.
+     - serious
+     - The latch is set by the STOP level while ENABLE is high, so a stop already present at arming freezes
+       the line at the arming time, 0.36 ns after ENABLE at slow_hot, and the encoder flags it by phase.
+       ENABLE is driven by a kit buf_8.
+     - ``tree`` bench (arming_ps); ``top`` bench stops 7 and 8, 30 ps after and 100 ps before arming
+   * - S10
+     - STOPPED had a 274 ps edge and HOLD a 558 ps edge, and the line spanned longer than the flush.
+     - serious
+     - STOPPED and HOLD drivers widened: 52 ps and 102 ps at slow_hot into their loads. The schematic line
+       spans 3.5 ns at slow_hot, inside the four-cycle flush.
+     - ``tree`` bench
+   * - P1
+     - No single line whose cell is the LSB met the cell targets together.
+     - blocking
+     - Studied as family (a) of section 6; the interpolated line reached 69.5 ps at slow_hot and was not
+       taken. The chosen sampler cell is a single line whose bin comes from sharing the cutoffs over a
+       segment.
+     - ``doc/failures.rst`` section 6
+   * - P2
+     - Two independent lines offset by half a cell fail the DNL row.
+     - serious
+     - Family (a) drove its second row from taps k and k + 1; it was not chosen.
+     - ``doc/failures.rst`` section 6.3
+   * - P3
+     - The benches came to 240 to 400 CPU-minutes.
+     - serious
+     - As S6.
+     - CI run time
+   * - P4
+     - With ``delta_0`` from the typical corner, a stop at A's near window edge was captured inside the setup
+       time at the slow corner.
+     - serious
+     - ``delta_0`` = 24/64, and the top bench prints each capture margin less setup or hold.
+     - ``top`` bench at every corner
+   * - P5
+     - Planted faults must aim at the shortest bench and at blocks that stay schematic.
+     - minor
+     - Two faults so far: a leaf of the stop tree with RUN and RUN_B exchanged (``line_span``) and a RUN via
+       left out of the drawn cell (LVS).
+     - ``[[fault]]`` entries of both configurations

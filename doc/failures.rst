@@ -767,3 +767,170 @@ pre-drivers gave 39 ps edges but 23 ps of skew, because the RUN_B trunk rises
 through its PMOS into twice the pre-driver gate. The RUN_B trunk PMOS was
 widened from 60 um to 96 um, which gave 36 ps and 3.1 ps at typical and 57.5 ps
 and 5.8 ps at slow_hot, where the edge still misses the 40 ps target.
+
+6. Delay cell study of the second cut
+======================================
+
+6.1 Scope
+---------
+
+The first-cut cell missed both of its rows at once (section 1). Three latch
+families were then worked in parallel on single-cell benches of eight or nine
+cells, each clocked by the start converter, with tap buffers on both outputs,
+RUN and RUN_B from kit inv_16 drivers and the strap load of a segment, and the
+kit models at the named corner. The balance point was found by bisection on
+the stop time (15 to 18 steps) and 1 mV was converted to stop time with the
+running differential slope. Resolve is from RUN at the cell (50%) to both
+outputs within 10% of the rails, the worse of 1 mV either side. These scratch
+benches were run outside the project and are not committed. A second round
+reworked the chosen family. Widths are in um, inverters as PMOS/NMOS.
+
+6.2 Candidates
+--------------
+
+The table below gives the final figure of each candidate, schematic, at the
+corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Quantity
+     - (a) interpolated
+     - (b) kicked latch
+     - (c) sampler
+     - (c2) windowed sampler
+   * - LSB at slow_hot, ps (row 50)
+     - 69.5
+     - 67.1
+     - 50.38
+     - 50.28
+   * - LSB at fast_cold, ps, and span
+     - 30.2, 2.17 ns
+     - 28.4, 2.04 ns
+     - 21.07, 1.517 ns
+     - 21.02, 1.514 ns
+   * - Resolve from 1 mV at slow_cold, ps (row 300)
+     - 549 (main tap), 477 (interpolated)
+     - not resolved after 1.30 ns
+     - 477
+     - 518
+   * - Regeneration time constant at slow_cold, ps
+     - 46 to 50
+     - 201 to 221
+     - 7 to 15 (sampler)
+     - 4.8 (output buffer edge)
+   * - Rail movement after RUN at slow_cold
+     - 135 to 160 ps to the balance minimum
+     - rails cross 100 to 150 ps after RUN
+     - -74 mV of common mode in 50 ps
+     - -117 mV of common mode in 50 ps
+   * - Current 1 ns after RUN, typical / slow_hot / slow_cold / fast_cold, uA
+     - 2.86 / 2.75 to 2.86 / 2.55 to 2.70 / 2.84 to 2.87
+     - not run / no valid figure (unresolved)
+     - 1.18 / 0.83 / 0.70 / 2.47
+     - 0.86 / 0.51 / 0.43 / 1.48
+   * - RUN and RUN_B gate a cell, um (target 10)
+     - 16.8 for a pair of taps, 20.8 with PULL_B
+     - 13, plus 20 fF of MIM on each line
+     - 11.45 (segment gate shared)
+     - 9.05
+   * - Line running current at typical, 72 taps
+     - 4.73 mA
+     - 3.01 mA
+     - 2.68 mA
+     - 2.67 mA
+   * - Interpolated edge error, worst systematic
+     - 0.13 LSB (mismatch not run)
+     - not applicable
+     - not applicable
+     - not applicable
+
+Cell delay sigma from mismatch was measured for no candidate.
+
+6.3 Family (a), a line of two LSB interpolated by a second row
+--------------------------------------------------------------
+
+Main cells of 3.0/2.0 with a shared 5.0 header and 3.0 footer, an interpolating
+row of tied half inverters (0.7/0.45 each) driven from main taps k and k + 1, an
+NMOS latch of 3.0 (2.0 on the second row) with a footer on RUN_B, and pull-ups
+on a new control line PULL_B that pulls the frozen rails toward 0.75 V for 290
+to 635 ps after RUN. Attempts in order: cutoffs next to each rail (200 ps a
+main cell at slow_hot, rails stopped switching); the same with forward 4.5/3 and
+up to 9/6 cutoffs (131 to 173 ps, dropped because the series cutoff doubles the
+stage resistance); a shared header and footer with a 1.5 latch (main cell 109 ps,
+LSB 55.0 ps, interpolated edges 0.24 to 0.33 LSB late); a first PULL_B from a
+NAND2 and inverters (tau near 80 ps, run stopped); a 3.0 latch on both rows
+(LSB 68.0 ps, edge error 0.61 to 0.69 LSB); the committed sizing above; a
+shorter PULL_B from a dlygate4sd1 (pulse ended with the tap 23 mV apart, neither
+1 mV run resolved in 1.35 ns); a light latch of 1.5/1.0 (LSB 54.6 ps, resolve 1015
+and 1261 ps). The latch width sets the trade: halving it buys about 15 ps of LSB
+and costs about twice the resolve.
+
+6.4 Family (b), a latch with a source kicked past the rails
+-----------------------------------------------------------
+
+The first-cut forward path with a 1.0 NMOS and 0.5 PMOS latch whose sources sit
+on nodes kicked 0.28 V below VSS and 0.33 V above VDD by 20 fF MIM capacitors
+from RUN and RUN_B, with 30 fF reservoirs. Attempts in order: the bin with the
+latch in place at the 10 um budget (bare forward path 53.1 to 54.9 ps at
+slow_hot); the latch load on the bin (7.1 ps for 0.5/0.3, 13.3 ps for 1.0/0.5);
+cutoffs shared over 2, 4 and 8 cells (50.6, 48.0 and 46.4 ps, but with 8 the
+shared nodes kept the line moving after RUN and both stop brackets froze to one
+state); kicks of 3, 4 and 10 fF (time constants of 500 ps or more, and 0.53 V
+above VDD on KP); the kept 20 fF kick (tau near 210 ps, nothing resolved in
+1.3 ns). A kick is a one-off charge, spent before the rails reach balance, and a
+latch with the 500 uS that 29 ps needs costs far more bin than the line allows.
+
+6.5 Family (c), a sampler at each tap
+-------------------------------------
+
+Forward inverters 3/2 on segment rails VH and VL, switched by one header (36) and
+footer (18) a RUN leaf, and a double-tail sampler in each cell: a 0.3 NMOS input
+pair on the rails, precharged to VDD while running, whose tail is kicked below
+VSS by RUN through a 0.5 x 1 um gate, and a full-rail second stage that starts
+at VSS and whose winning output clears its own first-stage node. Attempts in
+order: a StrongARM with per-cell cutoffs (bin 69.6 ps, no resolve in 1.1 ns, tau
+125 to 151 ps); a sweep of the forward path (per-cell cutoffs of 6/3 cost 12 to
+15 ps against none, a segment-shared header and footer recovered it, 50.4 ps);
+the StrongARM on the shared line (49.85 ps, no resolve, tau 90 to 99 ps); an
+input pair parallel to the latch (static path, then a stall near 0.55 V);
+double tails of three sizings (701, 663 and 716 ps); a first-stage keeper (581 ps,
+but 22.8 uA once stopped at fast_cold); the committed cell, whose winning output
+clears its first-stage node (477 ps). Its time is lost in a stall near balance:
+the shared segment rails keep feeding the edge, so the rails cross 15 to 20 ps
+after RUN and swing a whole transition while the first stage integrates.
+
+6.6 Second round of family (c)
+------------------------------
+
+The sampler was given an aperture: the input pair reaches DP and DN through two
+0.5 switches gated one inverter after RUN_B, and two more local inverters
+discharge DP and DN and wake a minimum latch on a kicked source, buffered to the
+outputs. At balance DP and DN then stayed within 4 mV through the rails' swing,
+but the stall moved into the second stage, which waits 100 to 150 ps for its
+wake and then passes through mid-rail. Attempts: a windowed input with the
+latch on DP and DN (955 and 1078 ps); the window with the first second stage
+(no resolve in 1.2 ns); a second-stage latch on a kicked source (656 and 635 ps);
+window switches next to DP and DN with a larger latch (no resolve); a minimum
+buffered latch (530 ps, and 518 ps delivered); a stronger latch with an earlier
+discharge (520.5 ps). A MOS capacitor on VH and VL left the bin unchanged, so the
+droop of the segment rails does not cost the bin.
+
+6.7 Choice and analysis
+-----------------------
+
+No candidate meets both mean_bin and latch_resolve. Family (c) as first
+delivered is kept, because it has the larger worse margin: its bin misses by
+0.8% and its resolve by 59%, against 34% and more than 300% for (b), and 39% and
+83% for (a). It also meets the stopped current at every corner, the span and
+the running current, and needs no control line beyond RUN and RUN_B. The second
+round reached a smaller RUN load (9.05 um) but a longer resolve, so it was not
+taken. Every family meets the same limit: a tap caught near balance at slow_cold
+sits where the devices that must regenerate it have little overdrive (Vtn + abs(Vtp)
+above the supply), and every way found to give them overdrive at stop (a pulse
+of pull-up, a kicked source, a precharged sampler) either loads the running line
+beyond the bin or stalls until a second event lets regeneration start. The rows
+stand pending with these records. The drawn line adds wire that the schematic
+estimates left out (5.4 fF on each rail and 10.1 fF on each sampler output
+against 1 fF), so the extracted bin is larger than the schematic one.

@@ -168,6 +168,7 @@ def test_newest_rising_skips_one_bubble():
 LOG = """corner typical
 delta_0 24
 setup_ps 110
+judge_until 5.0e-08
 schedule 1 e0 1.022e-08 offset 2.0e-10 arming_window 0
 schedule 2 e0 2.022e-08 offset 1.3e-09 arming_window 0
 """
@@ -216,8 +217,26 @@ def test_garbled_record_fails(tmp_path):
 
 def test_log_without_schedule_fails(tmp_path):
     (tmp_path / "codes.vcd").write_text(make_vcd([], ALL_NAMES))
-    (tmp_path / "run.log").write_text("corner typical\ndelta_0 24\nsetup_ps 110\n")
+    (tmp_path / "run.log").write_text("corner typical\ndelta_0 24\nsetup_ps 110\njudge_until 5e-8\n")
     assert top_codes.main(str(tmp_path)) == 1
+
+
+def test_records_after_the_judged_part_are_left_out():
+    events = clock_events(16) + [
+        (1_300_000, {"dstopped": "1"}),
+        (1_400_000, taps_changes(4, 14)),
+        (5_300_000, {**result_changes(result_word(1, 4)), "dvalid": "1"}),
+        (6_300_000, {"dvalid": "0", "dstopped": "0"}),
+        (9_300_000, {"dstopped": "1"}),
+        (9_400_000, taps_changes(6, 16)),
+        (13_300_000, {**result_changes(result_word(2, 6)), "dvalid": "1"}),
+        (14_300_000, {"dvalid": "0"}),
+        (15_300_000, {"dvalid": "1"}),
+    ]
+    events.sort(key=lambda event: event[0])
+    _, traces = top_codes.read_vcd(make_vcd(events, ALL_NAMES))
+    assert top_codes.conversions(traces, 2, 15.0)[2] == 2
+    assert top_codes.conversions(traces, 2)[2] == 3
 
 
 def test_garbled_schedule_line_fails():

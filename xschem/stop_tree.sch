@@ -150,12 +150,12 @@ C {lab_pin.sym} 520 2570 0 0 {name=l133 lab=R2}
 C {lab_pin.sym} 480 2600 0 0 {name=l134 lab=R1}
 C {lab_pin.sym} 520 2630 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 520 2600 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2600 0 0 {name=MPBT w=48u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2600 0 0 {name=MPBT w=96u l=0.13u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2570 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 980 2600 0 0 {name=l138 lab=B1}
 C {lab_pin.sym} 1020 2630 0 0 {name=l139 lab=B2}
 C {lab_pin.sym} 1020 2600 0 0 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2600 0 0 {name=MNBT w=21u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2600 0 0 {name=MNBT w=42u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 0 {name=l141 lab=B2}
 C {lab_pin.sym} 1480 2600 0 0 {name=l142 lab=B1}
 C {lab_pin.sym} 1520 2630 0 0 {name=l143 lab=VSS}
@@ -190,22 +190,22 @@ C {lab_pin.sym} 1520 3090 0 0 {name=l161 lab=RUN0}
 C {lab_pin.sym} 1480 3120 0 0 {name=l162 lab=PR0}
 C {lab_pin.sym} 1520 3150 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1520 3120 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3120 0 0 {name=MPPB0 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3120 0 0 {name=MPPB0 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3090 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 1980 3120 0 0 {name=l166 lab=B2}
 C {lab_pin.sym} 2020 3150 0 0 {name=l167 lab=PB0}
 C {lab_pin.sym} 2020 3120 0 0 {name=l168 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3120 0 0 {name=MNPB0 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3120 0 0 {name=MNPB0 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 3090 0 0 {name=l169 lab=PB0}
 C {lab_pin.sym} 2480 3120 0 0 {name=l170 lab=B2}
 C {lab_pin.sym} 2520 3150 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 2520 3120 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=MPLB0 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3380 0 0 {name=MPLB0 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} -20 3380 0 0 {name=l174 lab=PB0}
 C {lab_pin.sym} 20 3410 0 0 {name=l175 lab=RUN_B0}
 C {lab_pin.sym} 20 3380 0 0 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3380 0 0 {name=MNLB0 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3380 0 0 {name=MNLB0 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 3350 0 0 {name=l177 lab=RUN_B0}
 C {lab_pin.sym} 480 3380 0 0 {name=l178 lab=PB0}
 C {lab_pin.sym} 520 3410 0 0 {name=l179 lab=VSS}
@@ -230,22 +230,22 @@ C {lab_pin.sym} 2520 3350 0 0 {name=l193 lab=RUN1}
 C {lab_pin.sym} 2480 3380 0 0 {name=l194 lab=PR1}
 C {lab_pin.sym} 2520 3410 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 2520 3380 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPPB1 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPPB1 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} -20 3640 0 0 {name=l198 lab=B2}
 C {lab_pin.sym} 20 3670 0 0 {name=l199 lab=PB1}
 C {lab_pin.sym} 20 3640 0 0 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3640 0 0 {name=MNPB1 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3640 0 0 {name=MNPB1 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 3610 0 0 {name=l201 lab=PB1}
 C {lab_pin.sym} 480 3640 0 0 {name=l202 lab=B2}
 C {lab_pin.sym} 520 3670 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 520 3640 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3640 0 0 {name=MPLB1 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3640 0 0 {name=MPLB1 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3610 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 980 3640 0 0 {name=l206 lab=PB1}
 C {lab_pin.sym} 1020 3670 0 0 {name=l207 lab=RUN_B1}
 C {lab_pin.sym} 1020 3640 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3640 0 0 {name=MNLB1 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3640 0 0 {name=MNLB1 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3610 0 0 {name=l209 lab=RUN_B1}
 C {lab_pin.sym} 1480 3640 0 0 {name=l210 lab=PB1}
 C {lab_pin.sym} 1520 3670 0 0 {name=l211 lab=VSS}
@@ -270,22 +270,22 @@ C {lab_pin.sym} 520 3870 0 0 {name=l225 lab=RUN2}
 C {lab_pin.sym} 480 3900 0 0 {name=l226 lab=PR2}
 C {lab_pin.sym} 520 3930 0 0 {name=l227 lab=VSS}
 C {lab_pin.sym} 520 3900 0 0 {name=l228 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3900 0 0 {name=MPPB2 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3900 0 0 {name=MPPB2 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 3870 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} 980 3900 0 0 {name=l230 lab=B2}
 C {lab_pin.sym} 1020 3930 0 0 {name=l231 lab=PB2}
 C {lab_pin.sym} 1020 3900 0 0 {name=l232 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=MNPB2 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=MNPB2 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3870 0 0 {name=l233 lab=PB2}
 C {lab_pin.sym} 1480 3900 0 0 {name=l234 lab=B2}
 C {lab_pin.sym} 1520 3930 0 0 {name=l235 lab=VSS}
 C {lab_pin.sym} 1520 3900 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=MPLB2 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=MPLB2 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3870 0 0 {name=l237 lab=VDD}
 C {lab_pin.sym} 1980 3900 0 0 {name=l238 lab=PB2}
 C {lab_pin.sym} 2020 3930 0 0 {name=l239 lab=RUN_B2}
 C {lab_pin.sym} 2020 3900 0 0 {name=l240 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3900 0 0 {name=MNLB2 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3900 0 0 {name=MNLB2 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 3870 0 0 {name=l241 lab=RUN_B2}
 C {lab_pin.sym} 2480 3900 0 0 {name=l242 lab=PB2}
 C {lab_pin.sym} 2520 3930 0 0 {name=l243 lab=VSS}
@@ -310,22 +310,22 @@ C {lab_pin.sym} 1520 4130 0 0 {name=l257 lab=RUN3}
 C {lab_pin.sym} 1480 4160 0 0 {name=l258 lab=PR3}
 C {lab_pin.sym} 1520 4190 0 0 {name=l259 lab=VSS}
 C {lab_pin.sym} 1520 4160 0 0 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4160 0 0 {name=MPPB3 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4160 0 0 {name=MPPB3 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4130 0 0 {name=l261 lab=VDD}
 C {lab_pin.sym} 1980 4160 0 0 {name=l262 lab=B2}
 C {lab_pin.sym} 2020 4190 0 0 {name=l263 lab=PB3}
 C {lab_pin.sym} 2020 4160 0 0 {name=l264 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4160 0 0 {name=MNPB3 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4160 0 0 {name=MNPB3 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 4130 0 0 {name=l265 lab=PB3}
 C {lab_pin.sym} 2480 4160 0 0 {name=l266 lab=B2}
 C {lab_pin.sym} 2520 4190 0 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 2520 4160 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPLB3 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=MPLB3 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4390 0 0 {name=l269 lab=VDD}
 C {lab_pin.sym} -20 4420 0 0 {name=l270 lab=PB3}
 C {lab_pin.sym} 20 4450 0 0 {name=l271 lab=RUN_B3}
 C {lab_pin.sym} 20 4420 0 0 {name=l272 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4420 0 0 {name=MNLB3 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4420 0 0 {name=MNLB3 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 4390 0 0 {name=l273 lab=RUN_B3}
 C {lab_pin.sym} 480 4420 0 0 {name=l274 lab=PB3}
 C {lab_pin.sym} 520 4450 0 0 {name=l275 lab=VSS}
@@ -350,22 +350,22 @@ C {lab_pin.sym} 2520 4390 0 0 {name=l289 lab=RUN4}
 C {lab_pin.sym} 2480 4420 0 0 {name=l290 lab=PR4}
 C {lab_pin.sym} 2520 4450 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 2520 4420 0 0 {name=l292 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPPB4 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPPB4 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4650 0 0 {name=l293 lab=VDD}
 C {lab_pin.sym} -20 4680 0 0 {name=l294 lab=B2}
 C {lab_pin.sym} 20 4710 0 0 {name=l295 lab=PB4}
 C {lab_pin.sym} 20 4680 0 0 {name=l296 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4680 0 0 {name=MNPB4 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4680 0 0 {name=MNPB4 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 4650 0 0 {name=l297 lab=PB4}
 C {lab_pin.sym} 480 4680 0 0 {name=l298 lab=B2}
 C {lab_pin.sym} 520 4710 0 0 {name=l299 lab=VSS}
 C {lab_pin.sym} 520 4680 0 0 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPLB4 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPLB4 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4650 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 980 4680 0 0 {name=l302 lab=PB4}
 C {lab_pin.sym} 1020 4710 0 0 {name=l303 lab=RUN_B4}
 C {lab_pin.sym} 1020 4680 0 0 {name=l304 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4680 0 0 {name=MNLB4 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4680 0 0 {name=MNLB4 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4650 0 0 {name=l305 lab=RUN_B4}
 C {lab_pin.sym} 1480 4680 0 0 {name=l306 lab=PB4}
 C {lab_pin.sym} 1520 4710 0 0 {name=l307 lab=VSS}
@@ -390,22 +390,22 @@ C {lab_pin.sym} 520 4910 0 0 {name=l321 lab=RUN5}
 C {lab_pin.sym} 480 4940 0 0 {name=l322 lab=PR5}
 C {lab_pin.sym} 520 4970 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 520 4940 0 0 {name=l324 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4940 0 0 {name=MPPB5 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4940 0 0 {name=MPPB5 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4910 0 0 {name=l325 lab=VDD}
 C {lab_pin.sym} 980 4940 0 0 {name=l326 lab=B2}
 C {lab_pin.sym} 1020 4970 0 0 {name=l327 lab=PB5}
 C {lab_pin.sym} 1020 4940 0 0 {name=l328 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4940 0 0 {name=MNPB5 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4940 0 0 {name=MNPB5 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4910 0 0 {name=l329 lab=PB5}
 C {lab_pin.sym} 1480 4940 0 0 {name=l330 lab=B2}
 C {lab_pin.sym} 1520 4970 0 0 {name=l331 lab=VSS}
 C {lab_pin.sym} 1520 4940 0 0 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4940 0 0 {name=MPLB5 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4940 0 0 {name=MPLB5 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 4910 0 0 {name=l333 lab=VDD}
 C {lab_pin.sym} 1980 4940 0 0 {name=l334 lab=PB5}
 C {lab_pin.sym} 2020 4970 0 0 {name=l335 lab=RUN_B5}
 C {lab_pin.sym} 2020 4940 0 0 {name=l336 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4940 0 0 {name=MNLB5 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4940 0 0 {name=MNLB5 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 4910 0 0 {name=l337 lab=RUN_B5}
 C {lab_pin.sym} 2480 4940 0 0 {name=l338 lab=PB5}
 C {lab_pin.sym} 2520 4970 0 0 {name=l339 lab=VSS}
@@ -430,22 +430,22 @@ C {lab_pin.sym} 1520 5170 0 0 {name=l353 lab=RUN6}
 C {lab_pin.sym} 1480 5200 0 0 {name=l354 lab=PR6}
 C {lab_pin.sym} 1520 5230 0 0 {name=l355 lab=VSS}
 C {lab_pin.sym} 1520 5200 0 0 {name=l356 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5200 0 0 {name=MPPB6 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5200 0 0 {name=MPPB6 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5170 0 0 {name=l357 lab=VDD}
 C {lab_pin.sym} 1980 5200 0 0 {name=l358 lab=B2}
 C {lab_pin.sym} 2020 5230 0 0 {name=l359 lab=PB6}
 C {lab_pin.sym} 2020 5200 0 0 {name=l360 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5200 0 0 {name=MNPB6 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5200 0 0 {name=MNPB6 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 5170 0 0 {name=l361 lab=PB6}
 C {lab_pin.sym} 2480 5200 0 0 {name=l362 lab=B2}
 C {lab_pin.sym} 2520 5230 0 0 {name=l363 lab=VSS}
 C {lab_pin.sym} 2520 5200 0 0 {name=l364 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5460 0 0 {name=MPLB6 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5460 0 0 {name=MPLB6 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5430 0 0 {name=l365 lab=VDD}
 C {lab_pin.sym} -20 5460 0 0 {name=l366 lab=PB6}
 C {lab_pin.sym} 20 5490 0 0 {name=l367 lab=RUN_B6}
 C {lab_pin.sym} 20 5460 0 0 {name=l368 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 5460 0 0 {name=MNLB6 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5460 0 0 {name=MNLB6 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 5430 0 0 {name=l369 lab=RUN_B6}
 C {lab_pin.sym} 480 5460 0 0 {name=l370 lab=PB6}
 C {lab_pin.sym} 520 5490 0 0 {name=l371 lab=VSS}
@@ -470,22 +470,22 @@ C {lab_pin.sym} 2520 5430 0 0 {name=l385 lab=RUN7}
 C {lab_pin.sym} 2480 5460 0 0 {name=l386 lab=PR7}
 C {lab_pin.sym} 2520 5490 0 0 {name=l387 lab=VSS}
 C {lab_pin.sym} 2520 5460 0 0 {name=l388 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5720 0 0 {name=MPPB7 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5720 0 0 {name=MPPB7 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5690 0 0 {name=l389 lab=VDD}
 C {lab_pin.sym} -20 5720 0 0 {name=l390 lab=B2}
 C {lab_pin.sym} 20 5750 0 0 {name=l391 lab=PB7}
 C {lab_pin.sym} 20 5720 0 0 {name=l392 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 5720 0 0 {name=MNPB7 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5720 0 0 {name=MNPB7 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 5690 0 0 {name=l393 lab=PB7}
 C {lab_pin.sym} 480 5720 0 0 {name=l394 lab=B2}
 C {lab_pin.sym} 520 5750 0 0 {name=l395 lab=VSS}
 C {lab_pin.sym} 520 5720 0 0 {name=l396 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5720 0 0 {name=MPLB7 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5720 0 0 {name=MPLB7 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 5690 0 0 {name=l397 lab=VDD}
 C {lab_pin.sym} 980 5720 0 0 {name=l398 lab=PB7}
 C {lab_pin.sym} 1020 5750 0 0 {name=l399 lab=RUN_B7}
 C {lab_pin.sym} 1020 5720 0 0 {name=l400 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5720 0 0 {name=MNLB7 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5720 0 0 {name=MNLB7 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5690 0 0 {name=l401 lab=RUN_B7}
 C {lab_pin.sym} 1480 5720 0 0 {name=l402 lab=PB7}
 C {lab_pin.sym} 1520 5750 0 0 {name=l403 lab=VSS}
@@ -510,22 +510,22 @@ C {lab_pin.sym} 520 5950 0 0 {name=l417 lab=RUN8}
 C {lab_pin.sym} 480 5980 0 0 {name=l418 lab=PR8}
 C {lab_pin.sym} 520 6010 0 0 {name=l419 lab=VSS}
 C {lab_pin.sym} 520 5980 0 0 {name=l420 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5980 0 0 {name=MPPB8 w=24u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5980 0 0 {name=MPPB8 w=48u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 5950 0 0 {name=l421 lab=VDD}
 C {lab_pin.sym} 980 5980 0 0 {name=l422 lab=B2}
 C {lab_pin.sym} 1020 6010 0 0 {name=l423 lab=PB8}
 C {lab_pin.sym} 1020 5980 0 0 {name=l424 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5980 0 0 {name=MNPB8 w=15u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5980 0 0 {name=MNPB8 w=30u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5950 0 0 {name=l425 lab=PB8}
 C {lab_pin.sym} 1480 5980 0 0 {name=l426 lab=B2}
 C {lab_pin.sym} 1520 6010 0 0 {name=l427 lab=VSS}
 C {lab_pin.sym} 1520 5980 0 0 {name=l428 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5980 0 0 {name=MPLB8 w=40u l=0.13u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5980 0 0 {name=MPLB8 w=80u l=0.13u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5950 0 0 {name=l429 lab=VDD}
 C {lab_pin.sym} 1980 5980 0 0 {name=l430 lab=PB8}
 C {lab_pin.sym} 2020 6010 0 0 {name=l431 lab=RUN_B8}
 C {lab_pin.sym} 2020 5980 0 0 {name=l432 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5980 0 0 {name=MNLB8 w=25u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5980 0 0 {name=MNLB8 w=50u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 5950 0 0 {name=l433 lab=RUN_B8}
 C {lab_pin.sym} 2480 5980 0 0 {name=l434 lab=PB8}
 C {lab_pin.sym} 2520 6010 0 0 {name=l435 lab=VSS}
