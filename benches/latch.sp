@@ -158,7 +158,7 @@ foreach cell 2 3
   alterparam tbase = $base
   let t = $t_cross + 0.6n
   set t_decide = "$&t"
-  let t = $t_cross + 1.2n
+  let t = $t_cross + 2.5n
   set t_end = "$&t"
   save v(xslice.sp$cell) v(xslice.sn$cell) v(run0)
   set lo = -1.2e-10

@@ -458,7 +458,11 @@ reset
 
 save i(vcore) v(vddc) v(clk) v(enable) v(stopped) v(stop_p) v(stop_n) v(xcore.run0)
 +    v(xcore.xline.p2) v(xcore.xline.n2)
-tran 5p $&finish
+* The operating point of the core fails at some corners (timestep too small
+* in gmin and source stepping), so the run starts from zero with uic. RESET_N
+* is low and ENABLE high for the first nanosecond, which clears the logic and
+* the stop latch, and the clock settles the line long before the first E0.
+tran 5p $&finish uic
 
 eprvcd dclk dvalid dstopped denable
 + dres15 dres14 dres13 dres12 dres11 dres10 dres9 dres8 dres7 dres6 dres5 dres4 dres3 dres2 dres1 dres0
