@@ -934,3 +934,64 @@ beyond the bin or stalls until a second event lets regeneration start. The rows
 stand pending with these records. The drawn line adds wire that the schematic
 estimates left out (5.4 fF on each rail and 10.1 fF on each sampler output
 against 1 fF), so the extracted bin is larger than the schematic one.
+
+7. Benches of the second cut
+============================
+
+7.1 Operating point of the line with its samplers
+-------------------------------------------------
+
+With the sampler cell, the line bench at slow_hot and fast_cold stopped with
+"timestep too small" in the transient operating point, after gmin and source
+stepping failed, and every node read NaN. The same line converged with ideal
+RUN sources, and with the stop tree in a deck of its own, so no single block was
+at fault. The mismatch bench failed the same way in both slow_hot samples, and
+the first CI run of the top bench failed it at slow_hot on the extracted line.
+Every bench that simulates the line now starts from zero with ``uic``. ENABLE
+low (or RUN high from kit buffers) clears every latch, and the clock settles the
+line within the first nanosecond, before anything is measured.
+
+7.2 Continuous-mode schedule of the top bench
+---------------------------------------------
+
+The whole-circuit bench was first written in continuous mode, with the E0 of
+each conversion predicted from the stop of the one before. The first run gave
+ENABLE 1.55 ns after the predicted E0 of conversion 2, because the logic takes
+eight clocks, not seven, from the synchronised STOPPED to the next E0. Worse,
+stops on the far edge of A's window are captured within about 50 ps of a counter
+change by design, and the sequencer samples STOPPED on those same clock edges,
+so a prediction error of a few tens of picoseconds moves E0 by a whole cycle.
+The judged conversions now run in ARM mode, where E0 is fixed by the ARM
+pulses, and at typical a ninth ARM starts continuous mode against a running
+stop clock for the supply over whole conversion cycles.
+
+7.3 Window placement of delta_0
+-------------------------------
+
+The first schedule used delta_0 = 24/64. With the counter latency of each
+corner's Liberty and the stop path of this tree, STOPPED leads RUN0 by 0.11 to
+0.18 ns, and the freeze phase at which A changes is about 0.30 ns at typical,
+0.47 ns at the slow corners and 0.22 ns at fast_cold. At 24/64 the hold margin
+at typical was negative by about 40 ps. delta_0 is now 28/64, which leaves about
+30 ps on the slow setup and the fast hold. The spread of that phase over the
+corners, 0.25 ns, is above the T/4 - 50 ps that the plan allows, so the margin
+is thin by construction of this stop path.
+
+7.4 Latch bench at 1 mV on the slice
+------------------------------------
+
+On the extracted slice at slow_cold, 1 mV is about 26 fs of stop time (38.6 mV
+per ps at the crossing). The bisection settled on a balance point, but the run
+1 mV below it landed on the other side, so the decision is not held to 1 mV
+against the run-to-run spread of the integration. The bench now prints that and
+still counts the resolve time of such a run. In the first CI run the 1 mV run
+then did not resolve within its 1.2 ns window, so the window is now 2.5 ns.
+
+7.5 Stop tree skew after the cell change
+----------------------------------------
+
+The new cell carries more gate on RUN (about 10 um a cell, with the sampler's
+PMOS tail) than on RUN_B (4.8 um), the reverse of the first cut. Halving the
+RUN_B leaf drivers and trunk to follow the load gave 32 to 47 ps of skew between
+RUN and RUN_B at slow_hot, because the RUN_B side then ran early. The first-cut
+drivers were restored: 39.0 ps edges and 10.7 ps of skew at slow_hot.

@@ -182,7 +182,7 @@ def clock_events(until_ns):
     return events
 
 
-def test_conversions_from_record(tmp_path):
+def two_conversions(extra=()):
     events = clock_events(16) + [
         (1_300_000, {"dstopped": "1"}),
         (1_400_000, taps_changes(4, 14)),
@@ -191,8 +191,12 @@ def test_conversions_from_record(tmp_path):
         (9_300_000, {"dstopped": "1"}),
         (9_400_000, taps_changes(6, 16)),
         (13_300_000, {**result_changes(result_word(2, 6)), "dvalid": "1"}),
-    ]
-    events.sort(key=lambda event: event[0])
+    ] + list(extra)
+    return sorted(events, key=lambda event: event[0])
+
+
+def test_conversions_from_record(tmp_path):
+    events = two_conversions()
     (tmp_path / "codes.vcd").write_text(make_vcd(events, ALL_NAMES))
     (tmp_path / "run.log").write_text(LOG)
     assert top_codes.main(str(tmp_path)) == 0
@@ -222,18 +226,7 @@ def test_log_without_schedule_fails(tmp_path):
 
 
 def test_records_after_the_judged_part_are_left_out():
-    events = clock_events(16) + [
-        (1_300_000, {"dstopped": "1"}),
-        (1_400_000, taps_changes(4, 14)),
-        (5_300_000, {**result_changes(result_word(1, 4)), "dvalid": "1"}),
-        (6_300_000, {"dvalid": "0", "dstopped": "0"}),
-        (9_300_000, {"dstopped": "1"}),
-        (9_400_000, taps_changes(6, 16)),
-        (13_300_000, {**result_changes(result_word(2, 6)), "dvalid": "1"}),
-        (14_300_000, {"dvalid": "0"}),
-        (15_300_000, {"dvalid": "1"}),
-    ]
-    events.sort(key=lambda event: event[0])
+    events = two_conversions([(14_300_000, {"dvalid": "0"}), (15_300_000, {"dvalid": "1"})])
     _, traces = top_codes.read_vcd(make_vcd(events, ALL_NAMES))
     assert top_codes.conversions(traces, 2, 15.0)[2] == 2
     assert top_codes.conversions(traces, 2)[2] == 3
