@@ -270,8 +270,13 @@ def main():
     except (KeyError, ValueError):
         print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 1
+    raw = os.path.join(folder, "mismatch.raw")
     try:
-        result = figures(read_raw(os.path.join(folder, "mismatch.raw")), vdd)
+        vectors = read_raw(raw)
+        # Removed once read: sixteen samples of waveforms would take the build past
+        # the size that the sign-off copies whole for its fault checks.
+        os.remove(raw)
+        result = figures(vectors, vdd)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

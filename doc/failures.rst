@@ -995,3 +995,14 @@ PMOS tail) than on RUN_B (4.8 um), the reverse of the first cut. Halving the
 RUN_B leaf drivers and trunk to follow the load gave 32 to 47 ps of skew between
 RUN and RUN_B at slow_hot, because the RUN_B side then ran early. The first-cut
 drivers were restored: 39.0 ps edges and 10.7 ps of skew at slow_hot.
+
+7.6 Regeneration on the drawn slice
+-----------------------------------
+
+The single-cell bench gave 477 ps from 1 mV at slow_cold with 1 fF of wire
+estimated on each sampler output. The drawn cell carries 10.1 fF there, because
+each output runs the height of the cell to its tap buffer, and the latch is
+near minimum. On the extracted slice the same cell resolves in 1708.6 ps (tap 0,
+the worse of 1 mV either side), and in 1482.7 to 1496.7 ps on tap 1. The row
+stays pending. A sampler output buffered inside the cell, so that the latch
+nodes stay small, is the next step.

@@ -316,3 +316,14 @@ def test_main_without_raw_fails(tmp_path, monkeypatch, capsys):
     assert "edges =" not in capsys.readouterr().out
     monkeypatch.delenv("SIGNOFF_DIR")
     assert mf.main() == 1
+
+
+def test_main_reads_and_removes_the_raw(tmp_path, monkeypatch, capsys):
+    vectors = bench_vectors(uniform(), uniform(), LEAF_SKEW, CLEAN_WORDS)
+    names = list(vectors)
+    write_raw(tmp_path / "mismatch.raw", names, np.column_stack([vectors[name] for name in names]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert mf.main() == 0
+    assert "edges = 1" in capsys.readouterr().out
+    assert not (tmp_path / "mismatch.raw").exists()
