@@ -35,17 +35,27 @@ build: netlists cosim layout
 
 # whole circuit at typical, eight conversions and the rows they hold
 demo: build
-	@echo "whole circuit at typical: about 20 minutes of one core"
+	@echo "whole circuit at typical: about an hour of one core"
 	@signoff sim signoff/luzem.toml top --corner typical > build/demo.log 2>&1 || { tail -20 build/demo.log; exit 1; }
 	@python3 benches/demo_report.py build/demo.log
 	@echo "run folder: build/signoff/luzem.sim.top/spec/top/typical"
 
+# The configurations run side by side, so that the drawn line's checks overlap the
+# long benches of the models configuration; each log is printed once both end.
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; } & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
-	done
+	  cat build/signoff-$$name.log; \
+	  test "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 tests: logic-test
 	python3 -m pytest -q tests

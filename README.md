@@ -3,10 +3,10 @@
 LUZEM is a time-to-digital converter IP on IHP SG13G2. It measures the interval from a rising edge of a
 1 GHz reference clock to the first rising edge of a CML stop signal after it, with bins of 50 ps or finer
 over a 64 ns range. A 6-bit coarse count of clock periods is interpolated by a 72-tap pseudo-differential
-delay line in which the clock runs continuously. The stop edge cuts the supply of every forward inverter and
-powers a cross-coupled pair at every tap, which regenerates the frozen clock waveform to the rails. The
-conversion control is synthesisable SystemVerilog. Every analog block uses sg13_lv devices at 1.08 to 1.32 V
-over -20 to 85 C, from one supply.
+delay line in which the clock runs continuously. The stop edge cuts the supply of every segment of the line
+and fires a dynamic comparator at every tap, a sampler whose cross-coupled pair regenerates the frozen
+clock level to the rails. The conversion control is synthesisable SystemVerilog. Every analog block uses
+sg13_lv devices at 1.08 to 1.32 V over -20 to 85 C, from one supply.
 
 ## 1. Block diagram
 
@@ -21,66 +21,143 @@ STOP_P/N ──> stop_comparator ──> stop_tree (edge latch, tapered fanout) 
                                                 └─────────────────────────────────────┘ SCLK, SDO, FRAME
 ```
 
+The blocks are listed in the table below.
+
 | Block | Source | Function |
 |---|---|---|
-| delay_cell | xschem/delay_cell.sch | Latching delay cell: two gated forward inverters and a stop-powered latch |
-| tap_buffer | xschem/tap_buffer.sch | Passes one tap rail to the logic while HOLD is high |
-| tdc_line | spice/tdc_line.sp | 75 delay cells and 72 tap buffers |
+| delay_cell | xschem/delay_cell.sch | Two forward inverters on the segment rails and a double-tail sampler, fired by the stop, at the tap |
+| segment_gate | xschem/segment_gate.sch | Header and footer of one RUN segment of eight or nine cells |
+| tap_buffer | xschem/tap_buffer.sch | Passes one sampler output to the logic while HOLD is high |
+| tdc_line | spice/tdc_line.sp (written by spice/make_tdc_line.py), layout/tdc_line.py | 75 delay cells, 9 segment gates and 144 tap buffers, drawn as a unit array |
 | start_converter | xschem/start_converter.sch | Single-ended to pseudo-differential clock |
 | stop_comparator | xschem/stop_comparator.sch | CML stop comparator, tail mirrored 1:10 from IBIAS |
-| stop_tree | xschem/stop_tree.sch | Stop edge latch and tapered RUN/RUN_B fanout |
+| stop_tree | xschem/stop_tree.sch | Stop latch set by the STOP level while ENABLE is high, and tapered RUN/RUN_B fanout |
 | luzem_core | spice/luzem_core.sp | The analog core, made of the blocks above |
 | luzem_control | rtl/luzem_control.sv | Arming, counters, capture, encoder, FIFO, serial readout |
 
+The delay cell was chosen from a study of three latch families and a second round of the chosen one
+(`doc/failures.rst`, section 6). None met the bin and the regeneration rows together. The sampler cell
+was kept because it misses the bin by the least and draws no current once decided. The line is drawn by one
+KLayout script as a row of 75 identical cells at a 5.6 um pitch, 420 um by 50.5 um, with the segment gates
+at the leaf points of the RUN straps (`doc/tdc_line_layout.png`).
+
+![Drawn line](doc/tdc_line_layout.png)
+
+
 ## 2. Results
 
-Every figure below comes from the schematic netlists of the cells, with the kit's `cparasitic` wire
-estimates, in the run named beside it. No block is drawn yet, so no figure is from an extracted layout, and
-the real-number model is not built yet. The CI run is `signoff run signoff/luzem.toml` inside `.ci/run` on a fresh clone of commit d897512 (68 minutes on 8 cores). Its mismatch post script was then corrected (commit 11401cc) and rerun by hand on that run's waveforms, which gives the mismatch figures below.
+The table below gives each row of the specification and the project's own rows. Figures marked extracted
+come from the netlist that `signoff` extracts from the drawn line (Magic, capacitance only); the others come
+from the schematic netlists with the kit's `cparasitic` wire estimates. Unless named otherwise, the run is
+`signoff run` inside `.ci/run` on a fresh clone of commit 14cea71 (the CI run), whose benches are the same as
+in the final commit. The real-number model is not built yet, so no figure comes from it.
 
-| Row | Limit | Corner | Figure | Status | Run |
-|---|---|---|---|---|---|
-| line_span | at least 1.10 ns | fast_cold | 2.147 ns | met | CI run of d897512 |
-| mean_bin | at most 50 ps | slow_hot | 71.5 ps | missed | CI run of d897512 |
-| latch_resolve | at most 300 ps | slow_cold | 461.5 ps with the earlier stop tree; no figure with the widened tree | missed | latch bench by hand, then CI run of d897512 |
-| mismatch_edges | exactly 1, 8 samples | slow_hot, slow_cold | 1 in all 8 slow_hot samples and in the 7 slow_cold samples that ran; slow_cold sample 6 fails its operating point | open | CI run of d897512, post script of 11401cc |
-| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.031 to 0.058 LSB in the 15 samples that ran; slow_cold sample 6 fails its operating point | open | CI run of d897512, post script of 11401cc |
-| comparator_walk | at most 30 ps | every corner | 6.8 (typical), 15.9 (slow_hot), 9.2 (slow_cold), 15.6 ps (fast_cold) | met | CI run of d897512 |
-| function_typical | 0 bad conversions | typical | 0 | met | signoff sim, b4bed99; CI run of d897512 |
-| function_corners | 0 bad conversions | every corner | 0 at every corner | met | signoff sim, b4bed99; CI run of d897512 |
-| supply_current | at most 6 mA | typical | 6.70 mA | missed | signoff sim, b4bed99; CI run of d897512 |
-| review_cases_logic (project row) | 0 failures | RTL | 0 of 41 runs | met | CI run of d897512 |
-| logic_reset | 0 unknown outputs | RTL | 0 | met | CI run of d897512 |
-| precision, model_agreement, logic_bench, flow rows |  |  | not built | pending |  |
+| Row | Limit | Corner | Figure | Status | Netlist | Run |
+|---|---|---|---|---|---|---|
+| line_span | at least 1.10 ns | fast_cold | 1.499 ns | met | extracted | CI run |
+| mean_bin | at most 50 ps | slow_hot | 51.39 ps (49.30 ps on the schematic) | missed | extracted | CI run; schematic from signoff sim at af511b2 |
+| latch_resolve | at most 300 ps | slow_cold | 1708.6 ps on the drawn slice (477 ps on the single-cell study bench) | missed | extracted | fresh clone of ebcee02; study bench outside the project |
+| mismatch_edges | exactly 1, 8 samples | slow_hot, slow_cold | 1 in all 16 samples | met | extracted | fresh clone of ebcee02 |
+| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.045 to 0.108 LSB (latch offset not included) | met | extracted | fresh clone of ebcee02 |
+| comparator_walk | at most 30 ps | every corner | 6.76 (typical), 15.97 (slow_hot), 9.21 (slow_cold), 15.60 ps (fast_cold) | met | schematic | fresh clone of ebcee02 |
+TOPROWS
+| line_drawn_bin | at most 50 ps | every corner of tdc_line | 31.99 (typical), 51.41 (slow_hot), 21.12 ps (fast_cold) | missed | extracted | signoff run signoff/tdc_line.toml in the work tree at 3f1c5c0 |
+| precision, model_agreement, logic_bench, flow rows | | | not built | pending | | |
 
+The drawn line is clean in the kit's DRC (0 errors) and matches its schematic in LVS (2532 devices, 95 ports),
+and the planted layout fault (a RUN via left out of the cell) is caught by LVS, in the same tdc_line run.
 Misses and unbuilt parts stand in `signoff/pending` with their reasons. The design failures met on the way
-are in `doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
+are in `doc/failures.rst`, and the review of the plan and of the first cut is in `doc/design_review.rst`.
+
+The stop tree and noise figures below come from `signoff sim` of the `tree` and `noise` benches on the
+schematic, at the final tree sizing (commit 994eb01 and later).
+
+| Figure | typical | slow_hot | slow_cold | fast_cold | Target |
+|---|---|---|---|---|---|
+| RUN and RUN_B edges, 10 to 90% | 25.1 ps | 39.0 ps | 36.2 ps | 17.6 ps | at most 40 ps at slow_hot |
+| Skew over the nine leaves | 6.0 ps | 10.7 ps | 11.8 ps | 5.3 ps | at most 8 ps |
+| STOP to RUN0 | 343 ps | 535 ps | 533 ps | 237 ps | |
+| ENABLE to STOPPED with STOP already high (arming) | 226 ps | 356 ps | 354 ps | 154 ps | |
+| STOPPED edge into its load | 34 ps | 52 ps | 48 ps | 24 ps | at most 60 ps at slow_hot |
+| HOLD edge into 144 tap buffers | 65 ps | 102 ps | 94 ps | 44 ps | at most 100 ps at slow_hot |
+| Comparator first-stage jitter, estimate | 0.15 ps | 0.22 ps | not run | not run | |
+| Line running current, 75 cells (extracted, line_alone) | 3.10 mA | 2.71 mA | not run | 3.44 mA | 4.3 mA budget |
 
 ## 3. Use
 
-Two commands serve the project:
+Two commands serve the project.
 
 ```
-make demo     # whole circuit at the typical corner, prints the eight codes
+make demo     # whole circuit at the typical corner: each conversion, each row against its limit
 make test     # builds everything, runs signoff on each configuration, then the project's tests
 ```
 
-`make test` calls `signoff run` on every configuration in `signoff/`. `signoff` is the sign-off tool that the
-project needs, installed on the machine (see `signoff help`). Only a last line of `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and it is not a
-sign-off. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+`make demo` runs the whole-circuit bench at the typical corner, which takes about an hour of one core,
+and prints each conversion (stop time, RESULT, NEAR_START, COARSE, FINE and interval), each row of that bench
+against its limit with met or missed, and the run folder. `make test` builds the netlists, the logic
+library and the layout, calls `signoff run` on every configuration in `signoff/`, and runs the project's
+tests. `signoff` is the sign-off tool that the project needs, installed on the machine (see `signoff help`).
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason, and it is not a sign-off. CI runs `.ci/run`, which installs what it uses
+and then calls `make test`.
 
-The tools needed are ngspice 45, xschem, Verilator (through `ngspice vlnggen`), Icarus Verilog, Python 3 with
-pytest, GNU make, `signoff`, and the IHP SG13G2 PDK in `$PDK_ROOT`.
+The tools needed are ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (through
+`signoff`), Verilator (through `ngspice vlnggen`), Icarus Verilog, GNU make, `signoff`, and the IHP SG13G2
+PDK in `$PDK_ROOT`. The Python packages imported are pytest and numpy, both installed by `.ci/run`.
 
-## 4. Repository
+## 4. CPU time
+
+The table below gives each bench's time, one single-thread ngspice run each, with up to eight running at
+once on 8 cores, taken from the start and end of each run's log. The line, latch, mismatch and comparator
+times are from the fresh-clone run of ebcee02, the whole-circuit times from `signoff sim` in the work tree at
+14cea71, and the tdc_line times from its `signoff run` in the work tree at 3f1c5c0. No `.ci/run` of the final
+commit finished within this session, so the whole run's wall time is not measured. The whole `.ci/run` misses the
+aim of 30 minutes on 8 cores and 200 CPU-minutes (pending row `cpu_budget`): the whole-circuit bench on the
+extracted line and the sixteen mismatch samples take most of it.
+
+| Bench | Corner | Minutes a run | Runs | CPU-minutes |
+|---|---|---|---|---|
+| line | slow_hot, fast_cold | 10.8, 11.2 | 2 | 22.0 |
+| latch (drawn slice) | slow_cold | 17.8 | 1 | 17.8 |
+| mismatch | 8 samples at slow_hot, 8 at slow_cold | 6.6 to 10.4 | 16 | 137.9 |
+| comparator | every corner | 1.3 to 1.9 | 4 | 6.2 |
+TOPCPU
+| line_alone (tdc_line) | typical, slow_hot, fast_cold | about 10 | 3 | about 30 |
+| DRC, LVS and extraction (tdc_line) | | 2.0 | 1 | 2.0 |
+| fault tree_leaf_swapped (line at fast_cold on a copy) | fast_cold | about 11 | 1 | about 11 |
+| fault run_via_missing (LVS on a copy) | | 0.4 | 1 | 0.4 |
+
+## 5. Error budget
+
+The single-shot precision at slow_hot is budgeted below from the figures of the benches, added in
+quadrature. The comparator jitter is an estimate from `.noise` (the first stage held at its switching point,
+its integrated output noise over the slope of a 150 mV stop, `noise` bench at slow_hot). The cell and
+sampler jitter is not estimated yet, so the plan's 2 ps stands in its row. The mismatch term uses the
+0.15 LSB target for INL after gain calibration, because the bench measures DNL (at most 0.108 LSB over the
+16 samples) and not INL. The model bench that turns these terms into the precision row is not built yet.
+
+| Term | Source | Figure |
+|---|---|---|
+| Quantization, 51.4 ps / sqrt(12) | extracted line, mismatch bench at slow_hot | 14.8 ps |
+| Cell and sampler jitter over one period | not estimated; the plan's figure | 2 ps |
+| Comparator jitter | noise bench at slow_hot, estimate | 0.22 ps |
+| Walk, 16.0 ps spread uniformly over 150 to 400 mV | comparator bench at slow_hot | 4.6 ps |
+| Mismatch INL after gain calibration, 0.15 LSB | target, not measured | 7.7 ps |
+| Total | | 17.5 ps against 20 ps |
+
+At 17.5 ps a 50 ps jitter reads as 52.9 ps, within the 10% that the 23 ps system precision allows.
+
+## 6. Repository
+
+The folders follow the blocks, as listed below.
 
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells, schematics and symbols |
-| spice/ | tdc_line and luzem_core above the leaf cells |
+| spice/ | tdc_line (and the script that writes it) and luzem_core above the leaf cells |
+| layout/ | KLayout script of the line, its slice and leaf cells, and their make rules |
 | rtl/ | luzem_control and the d_cosim top |
 | benches/ | ngspice decks and their measurement scripts |
-| signoff/ | Configuration, copy of the locked limits, pending list |
-| doc/ | Design review, design failures |
-| tests/ | Unit tests of measurement code, logic tests, cases and fixtures |
+| signoff/ | Configurations, copies of the locked limits, pending list |
+| doc/ | Design review, design failures, layout plot |
+| tests/ | Unit tests of measurement code, logic tests, planted faults, cases and fixtures |
