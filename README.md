@@ -60,7 +60,7 @@ in the final commit. The real-number model is not built yet, so no figure comes 
 | mismatch_edges | exactly 1, 8 samples | slow_hot, slow_cold | 1 in all 16 samples | met | extracted | fresh clone of ebcee02 |
 | mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.045 to 0.108 LSB (latch offset not included) | met | extracted | fresh clone of ebcee02 |
 | comparator_walk | at most 30 ps | every corner | 6.76 (typical), 15.97 (slow_hot), 9.21 (slow_cold), 15.60 ps (fast_cold) | met | schematic | fresh clone of ebcee02 |
-TOPROWS
+| function_typical, function_corners, function_linearity, supply_current | 0 bad, 0 bad, 1.5 LSB, 6 mA | typical; every corner | the whole-circuit runs of the new bench had not finished when this README was written | not measured | extracted | signoff sim in the work tree at 14cea71 |
 | line_drawn_bin | at most 50 ps | every corner of tdc_line | 31.99 (typical), 51.41 (slow_hot), 21.12 ps (fast_cold) | missed | extracted | signoff run signoff/tdc_line.toml in the work tree at 3f1c5c0 |
 | precision, model_agreement, logic_bench, flow rows | | | not built | pending | | |
 
@@ -121,7 +121,7 @@ extracted line and the sixteen mismatch samples take most of it.
 | latch (drawn slice) | slow_cold | 17.8 | 1 | 17.8 |
 | mismatch | 8 samples at slow_hot, 8 at slow_cold | 6.6 to 10.4 | 16 | 137.9 |
 | comparator | every corner | 1.3 to 1.9 | 4 | 6.2 |
-TOPCPU
+| top | every corner | about 57 (15 ns took 7.5 minutes at slow_hot; 113 ns a run, 131 ns at typical) | 4 | about 230 |
 | line_alone (tdc_line) | typical, slow_hot, fast_cold | about 10 | 3 | about 30 |
 | DRC, LVS and extraction (tdc_line) | | 2.0 | 1 | 2.0 |
 | fault tree_leaf_swapped (line at fast_cold on a copy) | fast_cold | about 11 | 1 | about 11 |
