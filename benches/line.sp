@@ -129,7 +129,13 @@ xrt71  tap71  0 cparasitic C=4.5f
 
 * reltol 1e-3 gave the same mean bin as 1e-4 on the schematic line at slow_hot
 * (49.304 ps both), so the looser tolerance is kept for run time.
-.option reltol=1e-3
+* Trapezoidal integration with the KLU solver and a 2.5 ps maximum step, chosen
+* by measurement on the extracted line at typical (8 ns run): against a 1 ps
+* gear and a 2 ps trapezoidal run (span 2.26857 and 2.26859 ns, bin 31.952 ps),
+* 2.5 ps moves the span by 0.27 ps and the bin by 0.004 ps in 359 s of CPU; 3 ps
+* moved the span by 0.59 ps, and the earlier 2 ps gear step with the default
+* solver by 1.3 ps in 736 s.
+.option reltol=1e-3 method=trap klu
 
 .control
 set num_threads=1
@@ -139,7 +145,7 @@ let vh = vsup / 2
 * samples (timestep too small in gmin and source stepping), so the run starts
 * from zero with uic. The clock and ENABLE low settle every node within the
 * first nanosecond, before anything is measured.
-tran 1p 8n 0 2p uic
+tran 1p 6.5n 0 2.5p uic
 
 * ------------------------------------------------------------------------------
 * Same clock edge from tap 0 to tap 71
@@ -176,7 +182,7 @@ let skew = (t_rise71 - t_rise0 - t_fall71 + t_fall0) / 71 * 1e12
 * first and last steps of the line, both edges, to show a gradient
 let bin_head = (t_rise8 - t_rise0 + t_fall8 - t_fall0) / 16 * 1e12
 let bin_tail = (t_rise71 - t_rise64 + t_fall71 - t_fall64) / 14 * 1e12
-meas tran i_line avg i(vline) from=3n to=7n
+meas tran i_line avg i(vline) from=3n to=6n
 let line_ma = -i_line * 1e3
 
 echo "span_ns = $&span_ns"

@@ -129,8 +129,14 @@ xrt69  tap69  0 cparasitic C=4.5f
 xrt70  tap70  0 cparasitic C=4.5f
 xrt71  tap71  0 cparasitic C=4.5f
 
-* reltol 1e-3 as on the schematic line bench
-.option reltol=1e-3
+* reltol 1e-3 as on the schematic line bench.
+* Trapezoidal integration with the KLU solver and a 2.5 ps maximum step, chosen
+* by measurement on the extracted line at typical (8 ns run): against a 1 ps
+* gear and a 2 ps trapezoidal run (span 2.26857 and 2.26859 ns, bin 31.952 ps),
+* 2.5 ps moves the span by 0.27 ps and the bin by 0.004 ps in 359 s of CPU; 3 ps
+* moved the span by 0.59 ps, and the earlier 2 ps gear step with the default
+* solver by 1.3 ps in 736 s.
+.option reltol=1e-3 method=trap klu
 
 .control
 set num_threads=1
@@ -140,7 +146,7 @@ let vh = vsup / 2
 * samples (timestep too small in gmin and source stepping), so the run starts
 * from zero with uic. The clock and the RUN drivers settle every node within
 * the first nanosecond, before anything is measured.
-tran 1p 6.5n 0 2p uic
+tran 1p 6.5n 0 2.5p uic
 
 * the same clock edge from tap 0 to tap 71, followed in steps of eight taps,
 * each shorter than one period

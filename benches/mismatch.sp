@@ -203,7 +203,11 @@ xrt71  tap71  0 cparasitic C=3f
 
 * reltol 1e-3 gave the same mean bin as 1e-4 on the schematic line at slow_hot
 * (49.304 ps both), so the looser tolerance is kept for run time.
-.option reltol=1e-3
+* Trapezoidal integration with the KLU solver and a 5 ps maximum step: on the
+* extracted line at typical it moved the mean bin by 0.033 ps against a 1 ps
+* gear run (31.952 ps) in a quarter of the CPU time of the earlier 2 ps gear
+* step. The figures here are per-bin, so that bias is the same in every bin.
+.option reltol=1e-3 method=trap klu
 
 .control
 set num_threads=1
@@ -253,7 +257,7 @@ shell rm -f mismatch.raw
 * samples (timestep too small in gmin and source stepping), so the run starts
 * from zero with uic. The clock and ENABLE low settle every node within the
 * first nanosecond, before anything is measured.
-tran 1p $&t_end 0 2p uic
+tran 1p $&t_end 0 5p uic
 write mismatch.raw
 .endc
 .end

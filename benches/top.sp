@@ -324,7 +324,14 @@ xrten   enable 0 cparasitic C=10f
 
 * The default reltol of 1e-3 took a quarter less CPU time than 1e-4 on 16 ns
 * at slow_cold, and the figures here rest on edges, not on millivolts.
-.option reltol=1e-3
+* Trapezoidal integration with the KLU solver and a 5 ps maximum step, chosen
+* by measurement on the first 15 ns at typical against a 2.5 ps step: line
+* entry, stop path and STOPPED path moved by 0.11 to 0.17 ps and the supply by
+* 0.2%, in 383 s of CPU against 666 s. A figure that passes through a bridge
+* (the ENABLE edge, the capture margins) also carries the time step, since a
+* bridge sees a crossing at the first time point after it: the arming delay
+* moved by 1.1 ps at 5 ps and by 6.5 ps at 10 ps.
+.option reltol=1e-3 method=trap klu
 
 .control
 set num_threads=1
@@ -386,7 +393,8 @@ end
 * must come out correct or flagged.
 let t = 1e-9
 let window = delta_0/64*t + line_entry
-let early = floor((arming + 150e-12 - window)/t) + 1
+* stop 2 reaches the latch at least 150 ps after arming
+let early = floor((arming + 150e-12 + stop_path - comparator - window)/t) + 1
 let freeze = vector(8)
 let freeze[0] = window + t/4 + 20e-12 + t
 let freeze[1] = window + early*t
@@ -406,14 +414,15 @@ while k lt 8
 end
 
 * The results of the judged conversions are out 24 ns after the last E0. At
-* typical the continuous part starts 4 ns after it and runs three more cycles.
+* typical the continuous part starts 4 ns after it and runs two whole cycles
+* (8 ns each at typical) after its first E0.
 let judge_until = e0[7] + 30e-9
 let t_cont = 1e-6
 let finish = e0[7] + 26e-9
 if vsup gt 1.14
   if vsup lt 1.26
     let t_cont = e0[7] + 4e-9
-    let finish = e0[7] + 44e-9
+    let finish = e0[7] + 32e-9
   end
 end
 
@@ -462,7 +471,7 @@ save i(vcore) v(vddc) v(clk) v(enable) v(stopped) v(stop_p) v(stop_n) v(xcore.ru
 * in gmin and source stepping), so the run starts from zero with uic. RESET_N
 * is low and ENABLE high for the first nanosecond, which clears the logic and
 * the stop latch, and the clock settles the line long before the first E0.
-tran 5p $&finish uic
+tran 5p $&finish 0 5p uic
 
 eprvcd dclk dvalid dstopped denable
 + dres15 dres14 dres13 dres12 dres11 dres10 dres9 dres8 dres7 dres6 dres5 dres4 dres3 dres2 dres1 dres0
@@ -506,15 +515,15 @@ while k lt 8
   let k = k + 1
 end
 
-* supply over three whole conversion cycles in continuous mode, at typical
+* supply over two whole conversion cycles in continuous mode, at typical
 let idd_ma = idd_worst
 if t_cont lt 1e-6
   let from = t_cont - 1e-9
   meas tran cycle_start when v(enable)=$&vhalf rise=1 td=$&from
-  meas tran cycle_end when v(enable)=$&vhalf rise=4 td=$&from
+  meas tran cycle_end when v(enable)=$&vhalf rise=3 td=$&from
   meas tran cycles avg i(vcore) from=$&cycle_start to=$&cycle_end
   let idd_cycle = -cycles*1e3
-  let cycle_ns = (cycle_end - cycle_start)*1e9/3
+  let cycle_ns = (cycle_end - cycle_start)*1e9/2
   echo continuous cycle $&cycle_ns ns
   echo idd_cycle_ma = $&idd_cycle
   if idd_cycle gt idd_ma

@@ -209,9 +209,10 @@ def judge(stops, results, bins, arming=None):
 
     results[k] and bins[k] belong to the k-th conversion in time, stops[k] is
     its offset from E0. A stop outside the arming window is bad when its result
-    is missing or flagged, when its interval does not exceed every interval of
-    an earlier stop, or when it lies more than 1.5 LSB from a line of slope one
-    through the other such stops. A stop in the arming window may instead come
+    is missing or flagged, when its interval is below that of an earlier stop,
+    when it equals that of a stop one bin or more earlier (two stops less than
+    a bin apart may share a code), or when it lies more than 1.5 LSB from a
+    line of slope one through the other such stops. A stop in the arming window may instead come
     out flagged NEAR_START, and is bad only when missing, otherwise flagged, or
     unflagged and off that line by more than 1.5 LSB.
     """
@@ -235,11 +236,12 @@ def judge(stops, results, bins, arming=None):
         intervals[k] = interval_of(results[k], bins[k])
     window = [k for k in range(len(stops)) if intervals[k] is not None and not arming[k]]
     highest = None
+    highest_stop = None
     for k in sorted(window, key=lambda index: stops[index]):
-        if highest is not None and intervals[k] <= highest:
+        if highest is None or intervals[k] > highest:
+            highest, highest_stop = intervals[k], stops[k]
+        elif intervals[k] < highest or stops[k] - highest_stop >= bin_ns:
             bad += 1
-        else:
-            highest = intervals[k]
     worst = None
     if len(window) >= 2:
         distances = line_distances([(stops[k], intervals[k]) for k in window])

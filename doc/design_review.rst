@@ -234,7 +234,9 @@ does, and the bench or run that covers it.
      - serious
      - The latch is set by the STOP level while ENABLE is high, so a stop already present at arming freezes
        the line at the arming time, 0.36 ns after ENABLE at slow_hot, and the encoder flags it by phase.
-       ENABLE is driven by a kit buf_8.
+       ENABLE is driven by a kit buf_8. The phase window of NEAR_START was T/4 after E0 plus delta_0, which
+       the freeze of such a stop passes at the slow corners (about 0.6 T), so it is now 11T/16. The latch
+       does not report the stop itself, as the plan asks; the flag is judged from the phase.
      - ``tree`` bench (arming_ps); ``top`` bench stops 7 and 8, 30 ps after and 100 ps before arming
    * - S10
      - STOPPED had a 274 ps edge and HOLD a 558 ps edge, and the line spanned longer than the flush.

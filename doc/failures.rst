@@ -1006,3 +1006,129 @@ near minimum. On the extracted slice the same cell resolves in 1708.6 ps (tap 0,
 the worse of 1 mV either side), and in 1482.7 to 1496.7 ps on tap 1. The row
 stays pending. A sampler output buffered inside the cell, so that the latch
 nodes stay small, is the next step.
+
+7.7 Sampler held latched into the next conversion
+-------------------------------------------------
+
+The first landing CI of the second cut read every conversion after the first
+with the FINE of the first (24 at typical, 35 at fast_cold in the work tree's
+runs of the whole-circuit bench), and the supply from E0 to STOPPED rose from
+3.7 mA in conversion 1 to 7.3 to 7.7 mA in every later one (9.6 to 10.4 mA at
+fast_cold). No other bench stops the line more than once, and the single-cell
+study started every run from reset. A 24 ns run of the same deck at typical,
+with the nodes of cell 2 saved, showed the cause: once RUN rose again for the
+flush, the output of each sampler that had gone high stayed high. MFN, whose
+gate is that output, held its first-stage node DN at 0.17 V against the
+0.15 um precharge PMOS, so MHN never turned on to clear the output, and the
+latch's supply node S, left floating when MTP turns off, was pushed to 1.43 V
+by the RUN edge through MTP's gate overlap and kept the output up. The fight
+between MFN and the precharge PMOS is the static current.
+
+MFP and MFN now pull to RUN instead of VSS. Once stopped RUN is at VSS, so
+they do what they did before (hold the losing first-stage node low so that its
+MH device is fully off); when RUN rises they can no longer hold that node, and
+even help to precharge it, so MH clears the output. No device was added, DRC
+and LVS of the drawn line still pass, and the change moves nothing on the line
+while it runs.
+
+7.8 NEAR_START window against the arming freeze
+-----------------------------------------------
+
+A stop that is already at the stop latch when ENABLE arms it freezes the line
+one latch-to-RUN delay after arming. Worked from the bench's own figures
+(arming, comparator and stop path delays, line entry), that freeze lies about
+0.25 T after E0 plus delta_0 at typical, 0.03 T at fast_cold and 0.56 T to
+0.60 T at the slow corners, while the encoder set NEAR_START only below T/4.
+At the slow corners such a stop would therefore have been read unflagged,
+100 ps or more late. The window is now 11T/16, which also keeps the earliest
+window-edge stop of the bench (3T/4 + 20 ps) unflagged. The whole-circuit
+results of the second cut had not shown it, because the sampler fault of 7.7
+hid every conversion after the first.
+
+The same work showed that the bench's early stop (conversion 2) at fast_cold
+reached the latch about 10 ps before arming, because its placement compared
+the freeze time, not the arrival at the latch, with the arming time. It is now
+placed so that it reaches the latch at least 150 ps after arming.
+
+7.9 CPU time of the line benches
+--------------------------------
+
+The first landing CI ran for 7111 s, most of it in the whole-circuit bench
+(about an hour a corner) and the sixteen mismatch samples. Step and solver
+were then measured on the extracted line at typical (8 ns run, one core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Span
+     - Bin
+     - CPU
+   * - gear, 1 ps step (reference)
+     - 2.26857 ns
+     - 31.952 ps
+     - 819 s
+   * - trapezoidal, KLU, 2 ps
+     - 2.26859 ns
+     - 31.952 ps
+     - 449 s
+   * - gear, 2 ps (before)
+     - 2.26991 ns
+     - 31.971 ps
+     - 736 s
+   * - gear, KLU, 2 ps
+     - 2.26991 ns
+     - 31.971 ps
+     - 505 s
+   * - trapezoidal, KLU, 2.5 ps
+     - 2.26884 ns
+     - 31.956 ps
+     - 359 s
+   * - trapezoidal, KLU, 3 ps
+     - 2.26916 ns
+     - 31.960 ps
+     - 305 s
+   * - trapezoidal, KLU, 5 ps
+     - 2.27093 ns
+     - 31.985 ps
+     - 188 s
+   * - gear, KLU, 5 ps
+     - 2.27869 ns
+     - 32.094 ps
+     - 246 s
+   * - trapezoidal, KLU, 10 ps
+     - 2.27871 ns
+     - 32.095 ps
+     - 117 s
+   * - trapezoidal, KLU, no step limit, chgtol 1e-17
+     - 2.27037 ns
+     - 31.977 ps
+     - 267 s
+
+The gear runs above 1 ps carry a delay error that grows along the line; the
+trapezoidal rule converges faster. The span benches now run trapezoidal at
+2.5 ps (0.27 ps on the span) and the mismatch and whole-circuit benches at 5 ps.
+Letting the truncation error set the step (no step limit) was slower on the
+whole-circuit bench, 1317 s against 729 s for its first 30 ns, because its
+clock edges never let the step grow. Looser Newton tolerances (vntol 1e-4,
+abstol 1e-10) changed nothing. The runs were made outside the project, on
+copies of the signoff run folders.
+
+7.10 Equal codes of two window-edge stops
+-----------------------------------------
+
+With the sampler fault of 7.7 mended, the whole-circuit bench at slow_hot and
+slow_cold read every conversion on its line (0.79 and 0.55 LSB from a line of
+slope one) but counted one bad conversion each: the two stops 20 ps either side
+of the end of A's window, 40 ps apart, read the same code, and the judge counted
+any interval that did not exceed every earlier one as out of order. At a bin of
+52 ps two stops 40 ps apart may share a code, so the judge now counts an equal
+code as bad only when the two stops are a bin or more apart, and any lower
+code as bad as before. Its unit tests hold both cases.
+
+The same runs printed capture margins of -37 ps (slow_hot) and -38 ps
+(slow_cold) past the 190 ps setup for stops 20 ps inside a window edge, and
++4 to +14 ps for others: with one delta_0 of 28/64 for every corner the window
+edges do not clear the slow setup time. The codes came out right because
+d_cosim has no setup check. The margin is not a row of the specification; it
+stands in `signoff/pending` as capture_setup_margin.

@@ -514,22 +514,20 @@ class DelayCell:
 
         # C1: B1 gates, B2 sources and drains
         # The spare slots keep both cross-coupled lines one pitch from every rail.
-        y["c1_d"], y["c1_sn"], y["c1_sp"], _, y["c1_vss"], y["c1_k"] = bands.lines(6)
+        y["c1_d"], y["c1_sn"], y["c1_sp"], _, y["c1_run"], y["c1_k"] = bands.lines(6)
         self.connect(mh, "G", "DP", y["c1_d"])
         ml[0].gate("SAMPLE_N", y["c1_sn"])
         ml[1].gate("SAMPLE_P", y["c1_sp"])
         b2 = bands.band(band_height("MFP", "MKC"))
         mf = self.pair("MFP", 0.30, b2)
         mkc = Device(d, "MKC", s["MKC"], CENTRE - active_width(d.layout, s["MKC"]) / 2, b2)
-        self.connect(mf, "S", "VSS", y["c1_vss"])
+        # MFP and MFN pull the losing first-stage node to RUN, which is at VSS
+        # once stopped and lets go of it when RUN rises for the next flush.
+        self.connect(mf, "S", "RUN", y["c1_run"])
         self.connect(mf, "D", "DP", y["c1_k"])
         mkc.sd("S", "K", y["c1_k"])
         mkc.sd("D", "K", y["c1_k"])
-        self.full("VSS", y["c1_vss"])
-        for x in (1.565, PITCH - 1.565):
-            ptap(d, "VSS", x, b2 + 0.25, length=0.5)
-            d.box("Metal1", "VSS", x - 0.13, y["c1_vss"] - LAND_Y, x + 0.13, b2 + 0.25)
-            d.via1("VSS", x, y["c1_vss"])
+        self.full("RUN", y["c1_run"])
 
         # C2: B2 gates, B3 sources and drains
         y["c2_s"], y["c2_run"], y["c2_vss"], y["c2_t"], y["c2_d"] = bands.lines(5)
@@ -599,7 +597,7 @@ class DelayCell:
         self.inverters(bands.y + 0.40)
 
         # risers
-        d.riser("VSS", RISERS["VSS"], [y["c0_vss"], y["c1_vss"], y["c2_vss"], y["top_vss"]])
+        d.riser("VSS", RISERS["VSS"], [y["c0_vss"], y["c2_vss"], y["top_vss"]])
         d.riser("DP", RISERS["DP"], [y["c1_d"], y["c1_k"], y["c2_d"], y["c3_d"], y["c4_dp"]])
         d.riser("DN", RISERS["DN"], [y["c1_d"], y["c1_k"], y["c2_d"], y["c3_d"], y["c4_dn"]])
         d.riser("SAMPLE_P", RISERS["SAMPLE_P"],
@@ -614,7 +612,7 @@ class DelayCell:
         d.box("Metal3", "RUN_B", RISERS["RUN_B"] - LINE_HALF, y["c3_run"] - END,
               RISERS["RUN_B"] + LINE_HALF, y["c3_run_b"])
         d.riser("RUN", RISERS["RUN"], [y["c3_run"], y["c5_run"], y["top_run"]])
-        d.riser("RUN", RISERS["RUN_LINK"], [y["c2_run"], y["c3_run"]])
+        d.riser("RUN", RISERS["RUN_LINK"], [y["c1_run"], y["c2_run"], y["c3_run"]])
         d.riser("RUN_B", RISERS["RUN_B"], [y["c3_run_b"], y["c4_run_b"], y["top_run_b"]])
         d.riser("VDD", RISERS["VDD"], [y["c3_vdd"], y["c4_vdd"], y["top_vdd"]])
         d.box("Metal3", "VDD", RISERS["VDD"] - LINE_HALF, 0.0, RISERS["VDD"] + LINE_HALF, y["c3_vdd"])

@@ -219,12 +219,16 @@ module luzem_encoder (
                           + ((s3_fall > s3_rise) ? 1 : 0);
     coarse   = (distance_a >= distance_b) ? coarse_a : coarse_b;
 
-    // stop time after ENABLE reached the latch, in 1/128 tap
+    // freeze time after E0 plus the latency, in 1/128 tap
     after_enable = (coarse - 1) * period + since_rise - int'(s3_latency)
                  + (CONFIG[6] ? period / 2 : 0);
 
+    // A stop already at the stop latch when ENABLE arms it freezes the line one
+    // latch-to-RUN delay after arming, 0.25 T to 0.60 T after E0 plus delta_0
+    // over the corners, so the window reaches 11T/16. The earliest stop that
+    // arrives after arming and is read unflagged is about 90 ps after it.
     overflow   = coarse > 63;
-    near_start = !overflow && coarse <= 2 && after_enable < period / 4;
+    near_start = !overflow && coarse <= 2 && after_enable < period * 11 / 16;
 
     if (s3_no_stop)
       word_next = {3'b101, 6'd63, 7'd0};

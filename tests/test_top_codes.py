@@ -95,6 +95,20 @@ def test_one_period_slip_is_bad_either_order():
     assert top_codes.judge(stops[::-1], words[::-1], bins)[0] == 1
 
 
+def test_equal_codes_less_than_a_bin_apart_are_in_order():
+    # 40 ps apart with a 52 ps bin: one code for both is a correct reading
+    stops = [1.4615, 1.5015]
+    words = [result_word(3, 5), result_word(3, 5)]
+    assert top_codes.judge(stops, words, [0.052] * 2)[0] == 0
+    assert top_codes.judge(stops[::-1], words[::-1], [0.052] * 2)[0] == 0
+
+
+def test_equal_codes_a_bin_or_more_apart_are_bad():
+    stops = [1.40, 1.46]
+    words = [result_word(3, 5), result_word(3, 5)]
+    assert top_codes.judge(stops, words, [0.052] * 2)[0] == 1
+
+
 def test_missing_and_flagged_results_are_bad():
     stops = [0.2, 0.6, 1.1, 1.5]
     words = [result_word(1, 4), result_word(1, 12, overflow=1), result_word(2, 2)]

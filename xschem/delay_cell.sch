@@ -117,13 +117,13 @@ C {lab_pin.sym} 380 780 0 0 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=MFP w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 750 0 0 {name=l81 lab=DP}
 C {lab_pin.sym} 700 780 0 0 {name=l82 lab=SAMPLE_P}
-C {lab_pin.sym} 740 810 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 740 810 0 0 {name=l83 lab=RUN}
 C {lab_pin.sym} 740 780 0 0 {name=l84 lab=VSS}
-T {The winning output pulls its own first-stage node to VSS. K floats and may end above VSS, which would leave XMHP or XMHN half on against the high output.} 760 720 0 0 0.2 0.2 {}
+T {The winning output pulls its own first-stage node to RUN, which is at VSS once stopped. K floats and may end above VSS, which would leave XMHP or XMHN half on against the high output. Their sources sit on RUN, not VSS, so that when RUN rises they can no longer hold a first-stage node low against its precharge: on VSS they did, and the sampler stayed latched with a static current through the next conversion.} 760 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 780 0 0 {name=MFN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 750 0 0 {name=l85 lab=DN}
 C {lab_pin.sym} 1060 780 0 0 {name=l86 lab=SAMPLE_N}
-C {lab_pin.sym} 1100 810 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 1100 810 0 0 {name=l87 lab=RUN}
 C {lab_pin.sym} 1100 780 0 0 {name=l88 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1440 780 0 0 {name=CWP model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 0 {name=l89 lab=OUT_P}

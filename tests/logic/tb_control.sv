@@ -138,11 +138,11 @@ module tb_control;
         $display("FAIL offset %8.1f ps: want COARSE %0d FINE %0d, got flags %b COARSE %0d FINE %0d",
                  offset, want[12:7], want[6:0], result[15:13], result[12:7], result[6:0]);
       end
-      if (after_enable > period / 4.0 + 60.0 && result[14] !== 1'b0) begin
+      if (after_enable > period * 11.0 / 16.0 + 60.0 && result[14] !== 1'b0) begin
         failures++;
         $display("FAIL offset %8.1f ps: NEAR_START at %0.1f ps after ENABLE", offset, after_enable);
       end
-      if (after_enable < period / 4.0 - 60.0 && result[14] !== 1'b1) begin
+      if (after_enable < period * 11.0 / 16.0 - 60.0 && result[14] !== 1'b1) begin
         failures++;
         $display("FAIL offset %8.1f ps: no NEAR_START at %0.1f ps after ENABLE", offset, after_enable);
       end

@@ -37,7 +37,11 @@ The blocks are listed in the table below.
 
 The delay cell was chosen from a study of three latch families and a second round of the chosen one
 (`doc/failures.rst`, section 6). None met the bin and the regeneration rows together. The sampler cell
-was kept because it misses the bin by the least and draws no current once decided. The line is drawn by one
+was kept because it misses the bin by the least and draws no current once decided. Its feedback devices
+MFP and MFN pull to RUN rather than VSS, so that the sampler clears when RUN rises for the next flush
+(`doc/failures.rst`, section 7.7). A stop already at the stop latch when ENABLE arms it freezes the line one
+latch-to-RUN delay after arming, and the encoder flags every freeze less than 11T/16 after E0 plus delta_0
+with NEAR_START, judged from the phase (`rtl/luzem_control.rst`, section 6). The line is drawn by one
 KLayout script as a row of 75 identical cells at a 5.6 um pitch, 420 um by 50.5 um, with the segment gates
 at the leaf points of the RUN straps (`doc/tdc_line_layout.png`).
 
@@ -130,22 +134,24 @@ extracted line and the sixteen mismatch samples take most of it.
 ## 5. Error budget
 
 The single-shot precision at slow_hot is budgeted below from the figures of the benches, added in
-quadrature. The comparator jitter is an estimate from `.noise` (the first stage held at its switching point,
-its integrated output noise over the slope of a 150 mV stop, `noise` bench at slow_hot). The cell and
-sampler jitter is not estimated yet, so the plan's 2 ps stands in its row. The mismatch term uses the
-0.15 LSB target for INL after gain calibration, because the bench measures DNL (at most 0.108 LSB over the
+quadrature. The comparator and cell jitters are estimates from `.noise` (`noise` bench, `signoff sim` in the
+work tree on the schematic cells): each stage is held at its switching point, its output noise from 10 MHz to
+100 GHz is taken over the slope of that output in a transient, and stages are taken as independent. The
+sampler's decision noise is not estimated, so the plan's 2 ps stands in its row. The mismatch term uses the
+0.15 LSB target for INL after gain calibration, because the bench measures DNL (at most 0.107 LSB over the
 16 samples) and not INL. The model bench that turns these terms into the precision row is not built yet.
 
 | Term | Source | Figure |
 |---|---|---|
-| Quantization, 51.4 ps / sqrt(12) | extracted line, mismatch bench at slow_hot | 14.8 ps |
-| Cell and sampler jitter over one period | not estimated; the plan's figure | 2 ps |
-| Comparator jitter | noise bench at slow_hot, estimate | 0.22 ps |
+| Quantization, 51.38 ps / sqrt(12) | extracted line, line bench at slow_hot | 14.8 ps |
+| Cell jitter over one period, 0.078 ps a stage over 20 stages | noise bench at slow_hot, estimate (0.045 ps a stage at typical) | 0.35 ps |
+| Sampler decision noise | not estimated; the plan's figure | 2 ps |
+| Comparator jitter | noise bench at slow_hot, estimate (0.15 ps at typical) | 0.22 ps |
 | Walk, 16.0 ps spread uniformly over 150 to 400 mV | comparator bench at slow_hot | 4.6 ps |
 | Mismatch INL after gain calibration, 0.15 LSB | target, not measured | 7.7 ps |
 | Total | | 17.5 ps against 20 ps |
 
-At 17.5 ps a 50 ps jitter reads as 52.9 ps, within the 10% that the 23 ps system precision allows.
+At 17.5 ps a 50 ps jitter reads as 53.0 ps, within the 10% that the 23 ps system precision allows.
 
 ## 6. Repository
 
