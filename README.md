@@ -52,21 +52,34 @@ at the leaf points of the RUN straps (`doc/tdc_line_layout.png`).
 
 The table below gives each row of the specification and the project's own rows. Figures marked extracted
 come from the netlist that `signoff` extracts from the drawn line (Magic, capacitance only); the others come
-from the schematic netlists with the kit's `cparasitic` wire estimates. Unless named otherwise, the run is
-`signoff run` inside `.ci/run` on a fresh clone of commit 14cea71 (the CI run), whose benches are the same as
-in the final commit. The real-number model is not built yet, so no figure comes from it.
+from the schematic netlists with the kit's `cparasitic` wire estimates. The run named "CI run" is
+`.ci/run` on a fresh clone of commit 61147a1 with an empty HOME (68.8 minutes, 292 CPU-minutes on 8 cores);
+it ended in SIGNOFF OPEN for both configurations and passed the project's tests. The final commit changes
+only the README, the pending reasons and the run-time message of `make demo`. The
+real-number model is not built yet, so no figure comes from it.
 
 | Row | Limit | Corner | Figure | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| line_span | at least 1.10 ns | fast_cold | 1.499 ns | met | extracted | CI run |
-| mean_bin | at most 50 ps | slow_hot | 51.39 ps (49.30 ps on the schematic) | missed | extracted | CI run; schematic from signoff sim at af511b2 |
-| latch_resolve | at most 300 ps | slow_cold | 1708.6 ps on the drawn slice (477 ps on the single-cell study bench) | missed | extracted | fresh clone of ebcee02; study bench outside the project |
-| mismatch_edges | exactly 1, 8 samples | slow_hot, slow_cold | 1 in all 16 samples | met | extracted | fresh clone of ebcee02 |
-| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.045 to 0.108 LSB (latch offset not included) | met | extracted | fresh clone of ebcee02 |
-| comparator_walk | at most 30 ps | every corner | 6.76 (typical), 15.97 (slow_hot), 9.21 (slow_cold), 15.60 ps (fast_cold) | met | schematic | fresh clone of ebcee02 |
-| function_typical, function_corners, function_linearity, supply_current | 0 bad, 0 bad, 1.5 LSB, 6 mA | typical; every corner | the whole-circuit runs of the new bench had not finished when this README was written | not measured | extracted | signoff sim in the work tree at 14cea71 |
-| line_drawn_bin | at most 50 ps | every corner of tdc_line | 31.99 (typical), 51.41 (slow_hot), 21.12 ps (fast_cold) | missed | extracted | signoff run signoff/tdc_line.toml in the work tree at 3f1c5c0 |
+| line_span | at least 1.10 ns | fast_cold | 1.497 ns | met | extracted | CI run |
+| mean_bin | at most 50 ps | slow_hot | 51.38 ps (49.30 ps on the schematic) | missed | extracted | CI run; schematic from signoff sim at af511b2 |
+| latch_resolve | at most 300 ps | slow_cold | 1444.2 ps on the drawn slice (477 ps on the single-cell study bench) | missed | extracted | CI run; study bench outside the project |
+| mismatch_edges | exactly 1, 8 samples | slow_hot, slow_cold | 1 in all 16 samples | met | extracted | CI run |
+| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.045 to 0.107 LSB (latch offset not included) | met | extracted | CI run |
+| comparator_walk | at most 30 ps | every corner | 6.76 (typical), 15.97 (slow_hot), 9.21 (slow_cold), 15.60 ps (fast_cold) | met | schematic | CI run |
+| function_typical | 0 bad of 8 | typical | 0 | met | extracted line | CI run |
+| function_corners | 0 bad of 8 | every corner | 0 at every corner | met | extracted line | CI run |
+| function_linearity (project row) | at most 1.5 LSB | every corner | 0.83 (typical), 0.79 (slow_hot), 0.55 (slow_cold), 0.45 LSB (fast_cold) | met | extracted line | CI run |
+| supply_current | at most 6 mA | typical | 4.80 mA over two continuous-mode cycles; 4.11 mA E0 to STOPPED, worst conversion | met | extracted line | CI run |
+| review_cases_logic (project row) | 0 failures | RTL | 0 of 41 cases | met | RTL | CI run |
+| logic_reset | 0 unknown outputs | RTL | 0 in 92 samples | met | RTL | CI run |
+| line_drawn_bin (tdc_line) | at most 50 ps | typical, slow_hot, fast_cold | 31.97 (typical), 51.40 (slow_hot), 21.09 ps (fast_cold) | missed | extracted | CI run |
 | precision, model_agreement, logic_bench, flow rows | | | not built | pending | | |
+
+In the whole-circuit bench every arming-window stop (30 ps after and 100 ps before the stop latch is armed)
+came out flagged NEAR_START at every corner. The capture margins that it prints, the distance of each capture
+from the nearest change of the counter read, less setup or hold, are 221 ps or more at typical and 246 ps at
+fast_cold, but -37 ps (slow_hot) and -38 ps (slow_cold) past the setup time for stops 20 ps inside a window
+edge: one delta_0 does not clear the slow setup (pending `capture_setup_margin`).
 
 The drawn line is clean in the kit's DRC (0 errors) and matches its schematic in LVS (2532 devices, 95 ports),
 and the planted layout fault (a RUN via left out of the cell) is caught by LVS, in the same tdc_line run.
@@ -74,7 +87,7 @@ Misses and unbuilt parts stand in `signoff/pending` with their reasons. The desi
 are in `doc/failures.rst`, and the review of the plan and of the first cut is in `doc/design_review.rst`.
 
 The stop tree and noise figures below come from `signoff sim` of the `tree` and `noise` benches on the
-schematic, at the final tree sizing (commit 994eb01 and later).
+schematic, at the final tree sizing (commit 994eb01 and later; noise in the work tree of 61147a1).
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Target |
 |---|---|---|---|---|---|
@@ -85,7 +98,24 @@ schematic, at the final tree sizing (commit 994eb01 and later).
 | STOPPED edge into its load | 34 ps | 52 ps | 48 ps | 24 ps | at most 60 ps at slow_hot |
 | HOLD edge into 144 tap buffers | 65 ps | 102 ps | 94 ps | 44 ps | at most 100 ps at slow_hot |
 | Comparator first-stage jitter, estimate | 0.15 ps | 0.22 ps | not run | not run | |
-| Line running current, 75 cells (extracted, line_alone) | 3.10 mA | 2.71 mA | not run | 3.44 mA | 4.3 mA budget |
+| Delay cell jitter a stage, estimate | 0.045 ps | 0.078 ps | not run | not run | |
+| Line running current, 75 cells (extracted, line bench) | not run | 2.67 mA | not run | 3.44 mA | 4.3 mA budget |
+
+### Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow
+(`signoff sim` in the work tree of 61147a1 for the first two columns; the passive crossings are copies of the
+slow_hot and fast_cold run folders with the capacitor corner swapped, run by hand, since `signoff` has no such
+corner). The blocks hold no resistor and no MIM capacitor; only the `cparasitic` wire estimates follow the
+capacitor corner, and the extracted line's capacitors do not. Nothing stopped working. The tree's leaf skew
+misses its 8 ps target at fast, 85 C and 1.08 V (10.4 ps) as it does at slow_hot (pending `stop_skew`).
+
+| Bench | ff, 85 C, 1.08 V | ss, -20 C, 1.32 V | ss MOS, 85 C, 1.08 V, bcs capacitors | ff MOS, -20 C, 1.32 V, wcs capacitors |
+|---|---|---|---|---|
+| start | skew 0.53 ps, delay 104.6 ps | skew 0.71 ps, delay 106.5 ps | not run | not run |
+| comparator | walk 11.38 ps, delay 724 ps | walk 6.41 ps, delay 735 ps | walk 15.40 ps, delay 1036 ps | walk 15.97 ps, delay 550 ps |
+| tree | skew 10.4 ps, edges 27.0 ps, arming 232 ps | skew 3.8 ps, edges 23.8 ps, arming 216 ps | skew 9.7 ps, edges 36.4 ps, arming 351 ps | skew 5.7 ps, edges 18.8 ps, arming 156 ps |
+| line (extracted) | bin 31.69 ps, span 2.250 ns | bin 31.15 ps, span 2.212 ns | not run | not run |
 
 ## 3. Use
 
@@ -96,7 +126,7 @@ make demo     # whole circuit at the typical corner: each conversion, each row a
 make test     # builds everything, runs signoff on each configuration, then the project's tests
 ```
 
-`make demo` runs the whole-circuit bench at the typical corner, which takes about an hour of one core,
+`make demo` runs the whole-circuit bench at the typical corner, which takes about 50 minutes of one core,
 and prints each conversion (stop time, RESULT, NEAR_START, COARSE, FINE and interval), each row of that bench
 against its limit with met or missed, and the run folder. `make test` builds the netlists, the logic
 library and the layout, calls `signoff run` on every configuration in `signoff/`, and runs the project's
@@ -111,25 +141,31 @@ PDK in `$PDK_ROOT`. The Python packages imported are pytest and numpy, both inst
 
 ## 4. CPU time
 
-The table below gives each bench's time, one single-thread ngspice run each, with up to eight running at
-once on 8 cores, taken from the start and end of each run's log. The line, latch, mismatch and comparator
-times are from the fresh-clone run of ebcee02, the whole-circuit times from `signoff sim` in the work tree at
-14cea71, and the tdc_line times from its `signoff run` in the work tree at 3f1c5c0. No `.ci/run` of the final
-commit finished within this session, so the whole run's wall time is not measured. The whole `.ci/run` misses the
-aim of 30 minutes on 8 cores and 200 CPU-minutes (pending row `cpu_budget`): the whole-circuit bench on the
-extracted line and the sixteen mismatch samples take most of it.
+The table below gives each bench's time, one single-thread ngspice run each, taken from the start and end
+of each run's log in the CI run (section 2). Where more runs than cores ran at once, a run's time overstates its CPU
+time. Transient settings were chosen by measurement (`doc/failures.rst`, section 7.9): trapezoidal integration
+with the KLU solver, 2.5 ps steps where a span is printed, 5 ps in the mismatch and whole-circuit benches.
+The whole `.ci/run` misses the aim of 30 minutes on 8 cores and 200 CPU-minutes (pending `cpu_budget`): the
+whole-circuit bench alone takes 45 to 53 minutes a corner, because its eight conversions at 11 ns each,
+with the 26 ns wait for the last result, keep 72 extracted taps running for about 114 ns at a 5 ps step.
 
-| Bench | Corner | Minutes a run | Runs | CPU-minutes |
+| Bench | Corner | Minutes a run | Runs | Minutes |
 |---|---|---|---|---|
-| line | slow_hot, fast_cold | 10.8, 11.2 | 2 | 22.0 |
-| latch (drawn slice) | slow_cold | 17.8 | 1 | 17.8 |
-| mismatch | 8 samples at slow_hot, 8 at slow_cold | 6.6 to 10.4 | 16 | 137.9 |
-| comparator | every corner | 1.3 to 1.9 | 4 | 6.2 |
-| top | every corner | about 57 (15 ns took 7.5 minutes at slow_hot; 113 ns a run, 131 ns at typical) | 4 | about 230 |
-| line_alone (tdc_line) | typical, slow_hot, fast_cold | about 10 | 3 | about 30 |
-| DRC, LVS and extraction (tdc_line) | | 2.0 | 1 | 2.0 |
-| fault tree_leaf_swapped (line at fast_cold on a copy) | fast_cold | about 11 | 1 | about 11 |
-| fault run_via_missing (LVS on a copy) | | 0.4 | 1 | 0.4 |
+| top | every corner | 52.8 (typical), 45.5 (slow_hot), 45.9 (slow_cold), 50.9 (fast_cold) | 4 | 195.1 |
+| mismatch | 8 samples at slow_hot, 8 at slow_cold | 2.2 to 3.9 | 16 | 50.4 |
+| latch (drawn slice) | slow_cold | 19.8, started with eleven runs on 8 cores | 1 | 19.8 |
+| line | slow_hot, fast_cold | 6.4, 6.7 | 2 | 13.1 |
+| comparator | every corner | 1.5 to 1.6 | 4 | 6.2 |
+| line_alone (tdc_line) | typical, slow_hot, fast_cold | 6.4 to 6.5 | 3 | 19.3 |
+| DRC, LVS and extraction (tdc_line) | | 1.7 | 1 | 1.7 |
+| fault tree_leaf_swapped (line at fast_cold on a copy) | fast_cold | 5.3 | 1 | 5.3 |
+| fault run_via_missing (LVS on a copy) | | 0.5 | 1 | 0.5 |
+| Whole `.ci/run` (build, both signoff runs, RTL tests, pytest) | | 68.8 wall | | 292 CPU-minutes of user time |
+
+With the earlier gear integration and the default solver, the same bench took 79 minutes at typical in a
+work-tree run that shared the cores with step experiments. On two cores the CI run would take about 150
+minutes, past the 120-minute limit of CI; cutting it needs fewer simulated nanoseconds in the whole-circuit
+bench, which its eight conversions and the 19 to 23 cycles from STOPPED to RESULT bound.
 
 ## 5. Error budget
 
