@@ -212,9 +212,10 @@ def judge(stops, results, bins, arming=None):
     is missing or flagged, when its interval is below that of an earlier stop,
     when it equals that of a stop one bin or more earlier (two stops less than
     a bin apart may share a code), or when it lies more than 1.5 LSB from a
-    line of slope one through the other such stops. A stop in the arming window may instead come
-    out flagged NEAR_START, and is bad only when missing, otherwise flagged, or
-    unflagged and off that line by more than 1.5 LSB.
+    line of slope one through the other such stops. A stop in the arming
+    window may instead come out flagged NEAR_START, and is bad only when
+    missing, otherwise flagged, or unflagged and off that line by more than
+    1.5 LSB.
     """
     arming = arming or [False] * len(stops)
     bin_ns = None

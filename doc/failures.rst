@@ -1027,9 +1027,16 @@ between MFN and the precharge PMOS is the static current.
 MFP and MFN now pull to RUN instead of VSS. Once stopped RUN is at VSS, so
 they do what they did before (hold the losing first-stage node low so that its
 MH device is fully off); when RUN rises they can no longer hold that node, and
-even help to precharge it, so MH clears the output. No device was added, DRC
-and LVS of the drawn line still pass, and the change moves nothing on the line
-while it runs.
+even help to precharge it, so MH clears the output. No device was added, and
+DRC and LVS of the drawn line still pass. In the drawn cell the Metal2 line
+that carried VSS to their sources now carries RUN, so the two substrate ties
+that hung from it in the same band were removed; the cell keeps its ties in
+the band below, and the kit's latch-up rules pass. While the line runs both
+devices are off either way (their gates are low), and the mean bin at slow_hot
+moved from 51.39 ps to 51.38 ps, together with the integration change of 7.9.
+On the drawn slice the resolve at slow_cold moved from 1708.6 ps to 1444.2 ps
+with the latch bench's settings unchanged, so the change also speeds the
+regeneration; why was not worked out.
 
 7.8 NEAR_START window against the arming freeze
 -----------------------------------------------
