@@ -1031,7 +1031,7 @@ even help to precharge it, so MH clears the output. No device was added, and
 DRC and LVS of the drawn line still pass. In the drawn cell the Metal2 line
 that carried VSS to their sources now carries RUN, so the two substrate ties
 that hung from it in the same band were removed; the cell keeps its ties in
-the band below, and the kit's latch-up rules pass. While the line runs both
+the band below, and the kit's DRC as signoff runs it still passes. While the line runs both
 devices are off either way (their gates are low), and the mean bin at slow_hot
 moved from 51.39 ps to 51.38 ps, together with the integration change of 7.9.
 On the drawn slice the resolve at slow_cold moved from 1708.6 ps to 1444.2 ps
