@@ -90,6 +90,10 @@ xrt6   tap6   0 cparasitic C=4.5f
 xrt7   tap7   0 cparasitic C=4.5f
 xrt8   tap8   0 cparasitic C=4.5f
 
+* The KLU solver gave the same log, line for line, as the default one on the
+* slice at slow_cold (resolve 1444.19 ps), in 1030 s of CPU in the work tree.
+.option klu
+
 .control
 set num_threads=1
 

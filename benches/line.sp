@@ -145,7 +145,16 @@ let vh = vsup / 2
 * samples (timestep too small in gmin and source stepping), so the run starts
 * from zero with uic. The clock and ENABLE low settle every node within the
 * first nanosecond, before anything is measured.
-tran 1p 6.5n 0 2.5p uic
+* The run ends once the measured edges have left tap 71 (by 6.2 ns at slow_hot,
+* 4.5 ns at typical and 4.3 ns at fast_cold in the CI run of 61147a1).
+let t_end = 6.5e-9
+if vsup gt 1.14
+  let t_end = 5e-9
+end
+if vsup gt 1.26
+  let t_end = 4.6e-9
+end
+tran 1p $&t_end 0 2.5p uic
 
 * ------------------------------------------------------------------------------
 * Same clock edge from tap 0 to tap 71
@@ -182,7 +191,8 @@ let skew = (t_rise71 - t_rise0 - t_fall71 + t_fall0) / 71 * 1e12
 * first and last steps of the line, both edges, to show a gradient
 let bin_head = (t_rise8 - t_rise0 + t_fall8 - t_fall0) / 16 * 1e12
 let bin_tail = (t_rise71 - t_rise64 + t_fall71 - t_fall64) / 14 * 1e12
-meas tran i_line avg i(vline) from=3n to=6n
+* one whole clock period
+meas tran i_line avg i(vline) from=3n to=4n
 let line_ma = -i_line * 1e3
 
 echo "span_ns = $&span_ns"

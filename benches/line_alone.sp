@@ -146,7 +146,16 @@ let vh = vsup / 2
 * samples (timestep too small in gmin and source stepping), so the run starts
 * from zero with uic. The clock and the RUN drivers settle every node within
 * the first nanosecond, before anything is measured.
-tran 1p 6.5n 0 2.5p uic
+* The run ends once the measured edges have left tap 71 (by 6.2 ns at slow_hot,
+* 4.5 ns at typical and 4.3 ns at fast_cold in the CI run of 61147a1).
+let t_end = 6.5e-9
+if vsup gt 1.14
+  let t_end = 5e-9
+end
+if vsup gt 1.26
+  let t_end = 4.6e-9
+end
+tran 1p $&t_end 0 2.5p uic
 
 * the same clock edge from tap 0 to tap 71, followed in steps of eight taps,
 * each shorter than one period
@@ -170,7 +179,8 @@ meas tran t_fall48 when v(xline.p50)=$&vh fall=1 td=$&t_fall40
 meas tran t_fall56 when v(xline.p58)=$&vh fall=1 td=$&t_fall48
 meas tran t_fall64 when v(xline.p66)=$&vh fall=1 td=$&t_fall56
 meas tran t_fall71 when v(xline.n73)=$&vh fall=1 td=$&t_fall64
-meas tran i_line avg i(vline) from=3n to=6n
+* one whole clock period
+meas tran i_line avg i(vline) from=3n to=4n
 
 let span = (t_rise71 - t_rise0 + t_fall71 - t_fall0) / 2
 let span_ns = span * 1e9

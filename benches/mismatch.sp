@@ -21,11 +21,13 @@ xconv  clk    clk_p clk_n vdd 0 start_converter
 * Stop path
 * ------------------------------------------------------------------------------
 
-* One stop a sample, after three clock periods of a settled line. Its phase
+* One stop a sample, after two clock periods of a settled line. Its phase
 * steps by an eighth of a period with the sample's seed, so that over the
 * samples the frozen edge falls across the bins in use. ENABLE clears the stop
-* latch at the start and then stays high.
-.param tstop = 3.6n
+* latch at the start and then stays high. A stop one period later gave the
+* same DNL and bin (slow_hot sample 1: 0.05594 LSB, 51.41 ps, freeze skew
+* 3.41 against 3.44 ps) in a fifth more CPU time.
+.param tstop = 2.6n
 vstp   stp_src 0 pwl(0 0 {tstop} 0 {tstop + 40p} {vdd})
 rstp   stp_src stp_in 50
 xstp   stop   stp_in vdd 0 sg13g2_buf_1
@@ -203,10 +205,11 @@ xrt71  tap71  0 cparasitic C=3f
 
 * reltol 1e-3 gave the same mean bin as 1e-4 on the schematic line at slow_hot
 * (49.304 ps both), so the looser tolerance is kept for run time.
-* Trapezoidal integration with the KLU solver and a 5 ps maximum step: on the
-* extracted line at typical it moved the mean bin by 0.033 ps against a 1 ps
-* gear run (31.952 ps) in a quarter of the CPU time of the earlier 2 ps gear
-* step. The figures here are per-bin, so that bias is the same in every bin.
+* Trapezoidal integration with the KLU solver and a 10 ps maximum step. A 5 ps
+* step on the extracted line at typical moved the mean bin by 0.033 ps against
+* a 1 ps gear run (31.952 ps). Against 5 ps, 10 ps moved slow_hot sample 1 by
+* under 0.001 LSB of DNL, 0.06 ps of bin and 0.003 ps of freeze skew, in 71 s
+* of CPU against 153 s.
 .option reltol=1e-3 method=trap klu
 
 .control
@@ -245,7 +248,7 @@ save v(xline.p2) v(xline.n2) v(xline.p3) v(xline.n3) v(xline.p4) v(xline.n4) v(x
 
 * stop phase from the seed
 let phase = ($seed % 8)/8*1e-9
-let t_stop = 3.6e-9 + phase
+let t_stop = 2.6e-9 + phase
 alterparam tstop = $&t_stop
 reset
 let t_end = t_stop + 1.6e-9
@@ -257,7 +260,7 @@ shell rm -f mismatch.raw
 * samples (timestep too small in gmin and source stepping), so the run starts
 * from zero with uic. The clock and ENABLE low settle every node within the
 * first nanosecond, before anything is measured.
-tran 1p $&t_end 0 5p uic
+tran 1p $&t_end 0 10p uic
 write mismatch.raw
 .endc
 .end

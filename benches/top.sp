@@ -26,29 +26,40 @@ LUZEM whole circuit, eight conversions across two clock periods
 .param t_cont = 1u
 .param t_end  = 100n
 .param latency = 434p
+.param pin_buffer = 51p
+.param capture = 209p
 
 * 250 mV differential, each leg between VDD and VDD - 125 mV, 3 ns pulses
 .param swing = 0.125
 .param edge  = 40p
+.csparam edge_mid = {edge/2}
 .param width = 3n
 
 * CONFIG is 0 0 delta_0 (ARM mode, ENABLE on E0, delta_0 in 1/64 period), and
-* CONFIG[7] rises before the ninth ARM at typical. delta_0 = 28/64 holds both
-* capture margins: the freeze phase at which A changes is about 0.30 ns at
-* typical, 0.47 ns at the slow corners and 0.22 ns at fast_cold (counter latency
-* less line entry plus the lead of STOPPED over RUN), so A's window from
-* delta_0 + T/4 to delta_0 + 3T/4 clears the slow setup (0.19 ns) and the fast
-* hold by about 30 ps each.
-.param delta = 28
+* CONFIG[7] rises before the ninth ARM at typical. The freeze phase at which A
+* changes, counter latency less line entry, capture tree and the lead of STOPPED
+* over RUN, is about 0.13 ns at typical, 0.19 ns at the slow corners and 0.09 ns
+* at fast_cold. delta_0 = 15/64 places A's window, delta_0 + T/4 to
+* delta_0 + 3T/4, about 100 ps clear of the slow setup (0.19 ns) and of the
+* fast hold.
+.param delta = 15
 .csparam delta_0 = {delta}
 
 * ------------------------------------------------------------------------------
 * Bridges
 * ------------------------------------------------------------------------------
 
-* The clock bridge carries the counter latency after the CLK pin for the corner,
-* set in the control section from the kit's Liberty.
-.model adc_clock adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={latency} fall_delay={latency})
+* The logic's clock comes from a digital ring, an AND gate and an inverter of
+* half a period, so that its edges carry no time step, as a bridge from an
+* analog clock would. It is held low until a bridged edge that falls on a time
+* point, and from then on rises the CLK pin buffer's delay (from this bench)
+* and the counter latency after each CLK source edge. The STOPPED bridge
+* carries the capture clock tree of the logic. Latency and tree are set in the
+* control section from the kit's Liberty.
+.model adc_start   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model clock_gate  d_and(rise_delay=1p fall_delay=1p)
+.model clock_half  d_inverter(rise_delay={period/2 - 1p} fall_delay={period/2 - 1p})
+.model adc_capture adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={capture} fall_delay={capture})
 .model adc       adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model dac       dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 .model control   d_cosim(simulation="$ROOT/build/cosim/luzem_cosim.so" delay=1p)
@@ -64,6 +75,8 @@ vhigh  high 0 {vdd}
 vlow   low  0 0
 
 vclk   clk_src 0 pulse(0 {vdd} 0.2n {edge} {edge} 460p {period})
+vring  ring_run 0 pwl(0 0 {0.2n + edge/2 + pin_buffer + latency - 2p - 1f} 0
++      {0.2n + edge/2 + pin_buffer + latency - 2p} {vdd})
 rclk   clk_src clk_in 50
 xclk   clk clk_in vddd 0 sg13g2_buf_8
 
@@ -274,17 +287,23 @@ xrt69  tap69 0 cparasitic C=5f
 xrt70  tap70 0 cparasitic C=5f
 xrt71  tap71 0 cparasitic C=5f
 
-* STOPPED clocks the capture registers: one clock pin and 20 fF of route
-xffstop qs qns stopped low high vddd 0 sg13g2_dfrbp_1
-xrtstop stopped 0 cparasitic C=20f
+* STOPPED clocks the 128 capture registers of A and B through a tree in the
+* logic, a root buffer and four buffers of 32 clock pins each. The root buffer
+* loads STOPPED here, and the tree's delay is in the STOPPED bridge.
+xcaproot capture_root stopped vddd 0 sg13g2_buf_8
+xrtcap   capture_root 0 cparasitic C=55f
+xrtstop  stopped 0 cparasitic C=20f
 
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
 
-aclk  [clk] [dclk] adc_clock
-ain   [reset_n arm cfg7 low cfg5 cfg4 cfg3 cfg2 cfg1 cfg0 stopped]
-+     [dreset_n darm dcfg7 dcfg6 dcfg5 dcfg4 dcfg3 dcfg2 dcfg1 dcfg0 dstopped] adc
+aring [ring_run] [dring_run] adc_start
+aclk  [dring_run dclk_bar] dclk clock_gate
+ahalf dclk dclk_bar clock_half
+ain   [reset_n arm cfg7 low cfg5 cfg4 cfg3 cfg2 cfg1 cfg0]
++     [dreset_n darm dcfg7 dcfg6 dcfg5 dcfg4 dcfg3 dcfg2 dcfg1 dcfg0] adc
+astop [stopped] [dstopped] adc_capture
 atap  [
 + tap71 tap70 tap69 tap68 tap67 tap66 tap65 tap64 tap63 tap62 tap61 tap60 tap59 tap58 tap57 tap56
 + tap55 tap54 tap53 tap52 tap51 tap50 tap49 tap48 tap47 tap46 tap45 tap44 tap43 tap42 tap41 tap40
@@ -324,13 +343,13 @@ xrten   enable 0 cparasitic C=10f
 
 * The default reltol of 1e-3 took a quarter less CPU time than 1e-4 on 16 ns
 * at slow_cold, and the figures here rest on edges, not on millivolts.
-* Trapezoidal integration with the KLU solver and a 5 ps maximum step, chosen
-* by measurement on the first 15 ns at typical against a 2.5 ps step: line
-* entry, stop path and STOPPED path moved by 0.11 to 0.17 ps and the supply by
-* 0.2%, in 383 s of CPU against 666 s. A figure that passes through a bridge
-* (the ENABLE edge, the capture margins) also carries the time step, since a
-* bridge sees a crossing at the first time point after it: the arming delay
-* moved by 1.1 ps at 5 ps and by 6.5 ps at 10 ps.
+* Trapezoidal integration with the KLU solver and a 10 ps maximum step. Against
+* a 5 ps step over the whole run at slow_hot, line entry, stop path and STOPPED
+* path moved by 0.3 to 0.4 ps and the supply by 0.5%, in 1406 s of CPU against
+* 2250 s (at typical, 5 ps had moved them by 0.11 to 0.17 ps against 2.5 ps). A
+* bridge sees a crossing at the first time point after it, so the logic's clock
+* is digital, and the capture margins are taken from the analog STOPPED edge.
+* The logic still sees STOPPED up to one step late, well inside the margins.
 .option reltol=1e-3 method=trap klu
 
 .control
@@ -344,30 +363,36 @@ set num_threads=1
 * corner's process and supply (typ_1p20V_25C, slow_1p08V_125C for both slow
 * corners, fast_1p32V_m40C): two sg13g2_buf_8 levels (4 buffer inputs and
 * 20 fF, then 40 clock pins and 40 fF) and clock to Q of sg13g2_dfrbpq_1 into
-* 10 fF at a 50 ps clock slew. setup is that library's D setup of
+* 10 fF, rising edges, 50 ps slew at the first input and each later slew from
+* the tables. capture is the STOPPED tree from the same tables (4 buffer inputs
+* and 20 fF, then 32 clock pins and 40 fF). setup is that library's D setup of
 * sg13g2_dfrbpq_1 at its smallest slews; hold is taken as zero, above the
-* library's negative figures. The delays below come from the comparator and
-* tree benches and from this bench, which prints its own for every conversion:
-* STOP pins to RUN0 (stop_path), to the stop latch input (comparator), CLK pin
-* to the first rising crossing of tap 0 (line_entry), and E0 to ENABLE at the
-* core (arming).
+* library's negative figures. The delays below come from the comparator bench
+* and from this bench, which prints its own for every conversion: STOP pins to
+* RUN0 (stop_path), to the stop latch input (comparator), CLK pin to the first
+* rising crossing of tap 0 (line_entry), and E0 to ENABLE at the core
+* (arming).
 if vsup gt 1.26
   set corner = fast_cold
   let latency    = 291e-12
+  let pin_buffer = 38e-12
+  let capture    = 146e-12
   let setup      = 80e-12
-  let stop_path  = 546e-12
+  let stop_path  = 547e-12
   let comparator = 309e-12
-  let line_entry = 160e-12
-  let arming     = 370e-12
+  let line_entry = 140e-12
+  let arming     = 380e-12
 else
   if vsup lt 1.14
-    let latency = 668e-12
-    let setup   = 190e-12
-    let arming  = 840e-12
-    let line_entry = 380e-12
+    let latency    = 668e-12
+    let pin_buffer = 75e-12
+    let capture    = 314e-12
+    let setup      = 190e-12
+    let arming     = 834e-12
+    let line_entry = 339e-12
     if $temp gt 30
       set corner = slow_hot
-      let stop_path  = 1059e-12
+      let stop_path  = 1063e-12
       let comparator = 524e-12
     else
       set corner = slow_cold
@@ -377,20 +402,22 @@ else
   else
     set corner = typical
     let latency    = 434e-12
+    let pin_buffer = 51e-12
+    let capture    = 209e-12
     let setup      = 110e-12
     let stop_path  = 741e-12
     let comparator = 398e-12
-    let line_entry = 245e-12
-    let arming     = 551e-12
+    let line_entry = 211e-12
+    let arming     = 548e-12
   end
 end
 
 * Freeze times after E0 at the CLK pin. The encoder reads A while the freeze
 * lies between delta_0 + T/4 and delta_0 + 3T/4 after a rising edge at tap 0,
-* so stops 1 and 3 to 6 sit 20 ps either side of those edges. Stop 2 comes
-* early, after a long conversion, where A is changing and B is read. Stops 7
-* and 8 reach the stop latch 30 ps after and 100 ps before it is armed, so they
-* must come out correct or flagged.
+* so stops 1 and 3 to 6 sit 20 ps either side of those edges, in the second
+* and third period, clear of the NEAR_START window. Stop 2 comes early, after a
+* long conversion. Stops 7 and 8 reach the stop latch 30 ps after and 100 ps
+* before it is armed, so they must come out correct or flagged.
 let t = 1e-9
 let window = delta_0/64*t + line_entry
 * stop 2 reaches the latch at least 150 ps after arming
@@ -401,7 +428,7 @@ let freeze[1] = window + early*t
 let freeze[2] = window + 3*t/4 - 20e-12 + t
 let freeze[3] = window + 3*t/4 + 20e-12 + t
 let freeze[4] = window + t/4 - 20e-12 + 2*t
-let freeze[5] = window + 3*t/4 + 20e-12
+let freeze[5] = window + t/4 - 20e-12 + t
 let offset = freeze - stop_path
 let offset[6] = arming + 30e-12 - comparator
 let offset[7] = arming - 100e-12 - comparator
@@ -413,16 +440,18 @@ while k lt 8
   let k = k + 1
 end
 
-* The results of the judged conversions are out 24 ns after the last E0. At
-* typical the continuous part starts 4 ns after it and runs two whole cycles
-* (8 ns each at typical) after its first E0.
+* The transistors run until the last conversion has been handed to the
+* encoder, and top_codes.py replays the logic from its recorded pins for the
+* results, which are out about 24 ns after the last E0. At typical the
+* continuous part starts 4 ns after it and runs two whole cycles (8 ns each at
+* typical) after its first E0, which comes 8.6 ns after the last E0.
 let judge_until = e0[7] + 30e-9
 let t_cont = 1e-6
-let finish = e0[7] + 26e-9
+let finish = e0[7] + 6.5e-9
 if vsup gt 1.14
   if vsup lt 1.26
     let t_cont = e0[7] + 4e-9
-    let finish = e0[7] + 32e-9
+    let finish = e0[7] + 26e-9
   end
 end
 
@@ -443,13 +472,18 @@ alterparam stop7 = $&value
 let value = offset[7]
 alterparam stop8 = $&value
 alterparam latency = $&latency
+alterparam pin_buffer = $&pin_buffer
+alterparam capture = $&capture
 alterparam t_cont = $&t_cont
 alterparam t_end = $&finish
 let setup_ps = setup*1e12
 echo corner $corner
 echo delta_0 $&delta_0
 echo setup_ps $&setup_ps
+let capture_ps = capture*1e12
+echo capture_ps $&capture_ps
 echo judge_until $&judge_until
+echo record_end $&finish
 let k = 0
 while k lt 8
   let conversion = k + 1
@@ -471,11 +505,13 @@ save i(vcore) v(vddc) v(clk) v(enable) v(stopped) v(stop_p) v(stop_n) v(xcore.ru
 * in gmin and source stepping), so the run starts from zero with uic. RESET_N
 * is low and ENABLE high for the first nanosecond, which clears the logic and
 * the stop latch, and the clock settles the line long before the first E0.
-tran 5p $&finish 0 5p uic
+tran 10p $&finish 0 10p uic
 
 eprvcd dclk dvalid dstopped denable
 + dres15 dres14 dres13 dres12 dres11 dres10 dres9 dres8 dres7 dres6 dres5 dres4 dres3 dres2 dres1 dres0
 + dtap71 dtap70 dtap69 dtap68 dtap67 dtap66 dtap65 dtap64 dtap63 dtap62 dtap61 dtap60 dtap59 dtap58 dtap57 dtap56 dtap55 dtap54 dtap53 dtap52 dtap51 dtap50 dtap49 dtap48 dtap47 dtap46 dtap45 dtap44 dtap43 dtap42 dtap41 dtap40 dtap39 dtap38 dtap37 dtap36 dtap35 dtap34 dtap33 dtap32 dtap31 dtap30 dtap29 dtap28 dtap27 dtap26 dtap25 dtap24 dtap23 dtap22 dtap21 dtap20 dtap19 dtap18 dtap17 dtap16 dtap15 dtap14 dtap13 dtap12 dtap11 dtap10 dtap9 dtap8 dtap7 dtap6 dtap5 dtap4 dtap3 dtap2 dtap1 dtap0 > codes.vcd
+* the other pins of the logic, for its replay (eprvcd takes at most 93 nodes)
+eprvcd dclk dreset_n darm dcfg7 dcfg6 dcfg5 dcfg4 dcfg3 dcfg2 dcfg1 dcfg0 > pins.vcd
 
 let vhalf = v(vddc)[0]/2
 
@@ -486,6 +522,16 @@ let from = t_tap0 - 1e-9
 meas tran t_clk when v(clk)=$&vhalf rise=1 td=$&from
 let entry_ps = (t_tap0 - t_clk)*1e12
 echo line_entry_ps $&entry_ps
+
+* the pin buffer delay that the clock bridge assumes, against this run's own
+let source_edge = floor((t_clk - 0.2e-9 - edge_mid)/1e-9)*1e-9 + 0.2e-9 + edge_mid
+let buffer_ps = (t_clk - source_edge)*1e12
+let assumed_ps = pin_buffer*1e12
+echo pin_buffer_ps $&buffer_ps assumed $&assumed_ps
+if abs(buffer_ps - assumed_ps) gt 2
+  echo error: the CLK pin buffer takes $&buffer_ps ps, not the $&assumed_ps ps of the clock bridge
+  quit 1
+end
 
 * each conversion: ENABLE against its schedule, delays, supply from E0 to STOPPED
 let idd_worst = 0

@@ -5,9 +5,11 @@
 """Reads the event record of the top bench and judges its conversions.
 
 The deck writes the logic's clock, RESULT, VALID, STOPPED and TAP vectors with
-eprvcd into codes.vcd, and its log holds the schedule (E0 and stop offset of
-each conversion, and whether the stop falls in the arming window), delta_0 and
-the capture setup time. Each result is scaled as firmware would: the bin comes
+eprvcd into codes.vcd and its other input pins into pins.vcd, and its log holds
+the schedule (E0 and stop offset of each conversion, and whether the stop falls
+in the arming window), delta_0, the capture setup time and the end of the
+record. The results are those of the logic replayed from its pins past the end
+of the record (logic_replay.py), checked against the record where both exist. Each result is scaled as firmware would: the bin comes
 from the line itself, as half the clock period over the mean distance between
 the edges that the frozen TAP words hold, averaged over the run. An edge found
 at tap k is read as k - 0.5 bins old, as the logic reads FINE.
@@ -16,6 +18,8 @@ at tap k is read as k - 0.5 bins old, as the logic reads FINE.
 import os
 import re
 import sys
+
+import logic_replay
 
 PERIOD_NS = 1.0
 TAP_COUNT = 72
@@ -145,14 +149,17 @@ def half_period_taps(taps):
 def read_log(log):
     """Schedule and constants from the deck's log.
 
-    Returns (stops, arming, delta_0 in periods, setup in ns, judge_until in ns):
-    stops[k] is the offset of conversion k + 1 from its E0 in ns, arming[k] is
-    True for a stop that reaches the stop latch in its arming window, and
-    records after judge_until belong to the continuous part, which is not
-    judged.
+    Returns (stops, arming, delta_0 in periods, setup in ns, judge_until in ns,
+    record_end in ns, captures in ns): stops[k] is the offset of conversion
+    k + 1 from its E0 in ns, arming[k] is True for a stop that reaches the stop
+    latch in its arming window, records after judge_until belong to the
+    continuous part, which is not judged, the transistor run ends at
+    record_end, and captures[k] is the analog STOPPED edge of conversion k + 1
+    plus the capture clock tree's delay.
     """
     rows = {}
-    delta = setup = until = None
+    stopped = {}
+    delta = setup = until = end = capture = None
     for line in log.splitlines():
         words = line.split()
         if not words:
@@ -167,14 +174,24 @@ def read_log(log):
             setup = float(words[1]) * 1e-3
         elif words[0] == "judge_until" and len(words) == 2:
             until = float(words[1]) * 1e9
+        elif words[0] == "record_end" and len(words) == 2:
+            end = float(words[1]) * 1e9
+        elif words[0] == "capture_ps" and len(words) == 2:
+            capture = float(words[1]) * 1e-3
+        elif words[0] == "conversion" and len(words) >= 8 and words[2] == "e0":
+            if words[4] != "enable" or words[6] != "stopped":
+                raise RecordError(f"unread conversion line {line!r}")
+            stopped[int(float(words[1]))] = float(words[7]) * 1e9
     if not rows:
         raise RecordError("no schedule in the log")
     if sorted(rows) != list(range(1, len(rows) + 1)):
         raise RecordError("schedule rows are not 1..N")
-    if delta is None or setup is None or until is None:
-        raise RecordError("no delta_0, setup_ps or judge_until in the log")
+    if delta is None or setup is None or until is None or end is None or capture is None:
+        raise RecordError("no delta_0, setup_ps, judge_until, record_end or capture_ps in the log")
+    if sorted(stopped) != sorted(rows):
+        raise RecordError("the log has no STOPPED edge for every scheduled conversion")
     return ([rows[k][0] for k in sorted(rows)], [rows[k][1] for k in sorted(rows)], delta, setup,
-            until)
+            until, end, [stopped[k] + capture for k in sorted(rows)])
 
 
 def decode(result):
@@ -285,17 +302,32 @@ def counter_choice(rise_tap, bin_ns, delta):
     return "A" if PERIOD_NS / 4 <= since <= 3 * PERIOD_NS / 4 else "B"
 
 
-def conversions(traces, stop_count, until=float("inf")):
+def recorded_words(traces):
+    """(time, RESULT) at each rising VALID of the record."""
     result_names = [f"dres{k}" for k in range(15, -1, -1)]
-    tap_names = [f"dtap{k}" for k in range(TAP_COUNT - 1, -1, -1)]
-    for name in ["dvalid", "dstopped"] + result_names + tap_names:
+    for name in ["dvalid"] + result_names:
         if name not in traces:
             raise RecordError(f"no trace {name}")
-    valid = [when for when in rising_edges(traces["dvalid"]) if when < until]
+    return [(when, word_at(traces, result_names, when)) for when in rising_edges(traces["dvalid"])]
+
+
+def conversions(traces, stop_count, until=float("inf"), words=None):
+    """Results, bins, result count, capture times and TAP words of each stop.
+
+    words holds (time, RESULT) of each rising VALID, from the record where not
+    given.
+    """
+    tap_names = [f"dtap{k}" for k in range(TAP_COUNT - 1, -1, -1)]
+    for name in ["dstopped"] + tap_names:
+        if name not in traces:
+            raise RecordError(f"no trace {name}")
+    if words is None:
+        words = recorded_words(traces)
+    valid = [(when, result) for when, result in words if when < until]
     stopped = [when for when in rising_edges(traces["dstopped"]) if when < until][:stop_count]
     results, bins, words = [], [], []
     for k in range(stop_count):
-        results.append(word_at(traces, result_names, valid[k]) if k < len(valid) else None)
+        results.append(valid[k][1] if k < len(valid) else None)
         if k >= len(stopped):
             bins.append(None)
             words.append(None)
@@ -311,12 +343,16 @@ def main(folder):
     try:
         with open(os.path.join(folder, "codes.vcd")) as handle:
             scale, traces = read_vcd(handle.read())
+        with open(os.path.join(folder, "pins.vcd")) as handle:
+            traces.update(read_vcd(handle.read())[1])
         with open(os.path.join(folder, "run.log")) as handle:
-            stops, arming, delta, setup, until = read_log(handle.read())
-        results, bins, count, captures, words = conversions(traces, len(stops), until)
-        if "dclk" not in traces:
-            raise RecordError("no trace dclk")
-    except (OSError, RecordError, ValueError) as error:
+            stops, arming, delta, setup, until, end, captures = read_log(handle.read())
+        if "dclk" not in traces or "denable" not in traces:
+            raise RecordError("no trace dclk or denable")
+        replayed = logic_replay.results(folder, traces, recorded_words(traces),
+                                        rising_edges(traces["denable"]), end, until)
+        results, bins, count, _, words = conversions(traces, len(stops), until, replayed)
+    except (OSError, RecordError, ValueError, logic_replay.ReplayError) as error:
         print(f"top_codes: {error}", file=sys.stderr)
         return 1
     if count > len(stops):

@@ -194,9 +194,10 @@ does, and the bench or run that covers it.
      - The top bench used the typical counter latency and window edges at every corner, and judged only the
        order of codes, so a stop read 0.19 ns late passed.
      - serious
-     - The clock bridge carries the latency of the corner's Liberty, one ``delta_0`` (24/64) serves every
-       corner, stops sit 20 ps either side of that corner's window edges, each capture margin less setup or
-       hold is printed, and each interval must lie within 1.5 LSB of a line of slope one through the others.
+     - The clock bridge carries the latency of the corner's Liberty and the STOPPED bridge the delay of the
+       logic's capture clock tree, one ``delta_0`` (15/64) serves every corner, stops sit 20 ps either side
+       of that corner's window edges, each capture margin less setup or hold is printed, and each interval
+       must lie within 1.5 LSB of a line of slope one through the others.
      - ``top`` bench at every corner; project row ``function_linearity``
    * - S4
      - The stop path took 1.10 to 1.15 ns at the slow corners, and the comparator bench had no timing margin
@@ -235,8 +236,9 @@ does, and the bench or run that covers it.
      - The latch is set by the STOP level while ENABLE is high, so a stop already present at arming freezes
        the line at the arming time, 0.36 ns after ENABLE at slow_hot, and the encoder flags it by phase.
        ENABLE is driven by a kit buf_8. The phase window of NEAR_START was T/4 after E0 plus delta_0, which
-       the freeze of such a stop passes at the slow corners (about 0.6 T), so it is now 11T/16. The latch
-       does not report the stop itself, as the plan asks; the flag is judged from the phase.
+       the freeze of such a stop passes at the slow corners (about 1.04 T after E0), so it now reaches 9T/8
+       after E0, whatever delta_0. The latch does not report the stop itself, as the plan asks; the flag is
+       judged from the phase.
      - ``tree`` bench (arming_ps); ``top`` bench stops 7 and 8, 30 ps after and 100 ps before arming
    * - S10
      - STOPPED had a 274 ps edge and HOLD a 558 ps edge, and the line spanned longer than the flush.
@@ -265,7 +267,9 @@ does, and the bench or run that covers it.
      - With ``delta_0`` from the typical corner, a stop at A's near window edge was captured inside the setup
        time at the slow corner.
      - serious
-     - ``delta_0`` = 24/64, and the top bench prints each capture margin less setup or hold.
+     - STOPPED reaches the capture registers through a clock tree of the CLK tree's buffer levels, so that
+       the latency spread over the corners falls from about 270 ps to about 100 ps, and ``delta_0`` = 15/64.
+       The top bench prints each capture margin less setup or hold.
      - ``top`` bench at every corner
    * - P5
      - Planted faults must aim at the shortest bench and at blocks that stay schematic.

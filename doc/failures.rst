@@ -1139,3 +1139,79 @@ The same runs printed capture margins of -37 ps (slow_hot) and -38 ps
 edges do not clear the slow setup time. The codes came out right because
 d_cosim has no setup check. The margin is not a row of the specification; it
 stands in `signoff/pending` as capture_setup_margin.
+
+7.11 Capture clock tree and delta_0
+-----------------------------------
+
+The margins of 7.10 follow from the spread of the phase at which A changes,
+seen from the freeze of the line: the counter latency after the CLK pin is
+291 ps at fast_cold and 668 ps at the slow corners, while the line entry and
+the lead of STOPPED over RUN follow it only in part, so the phase spread over
+the corners by about 270 ps against the T/4 - 50 ps of the plan. Worked through
+with the window T/2 wide, a 190 ps slow setup and a zero fast hold, that left
+about 40 ps for every delta_0, less half a bin of quantisation either side.
+
+The bench had STOPPED clocking the capture registers through a 10 ps bridge,
+as if the 128 capture flip-flops hung on the analog STOPPED driver. In the
+logic they hang on a clock tree of their own. Built from the same kit buffers
+as the CLK tree, its insertion delay tracks the counter latency (the OpenROAD
+flow of the logic is not built yet). The STOPPED bridge now carries the delay of that tree from the same
+Liberty tables as the clock bridge (two sg13g2_buf_8 levels, four buffers of
+32 clock pins: 209, 314 and 146 ps at typical, slow and fast), and STOPPED
+drives the tree's root buffer. The phase at which A changes then spreads by
+about 100 ps, and delta_0 = 15/64 sits about 100 ps clear of both the slow
+setup and the fast hold. The flow has to build the STOPPED tree with the
+buffer levels of the CLK tree, which `rtl/luzem_control.rst` now states.
+
+With the smaller delta_0 the NEAR_START window, which was counted from E0 plus
+delta_0, would have moved 0.2 T earlier and let the arming freeze of the slow
+corners (1.04 T after E0) pass unflagged. The window is now counted from E0
+alone and reaches 9T/8, the same absolute time as before, and the RTL test
+judges it the same way. The window-edge stop that sat in the first period
+(B's window start at 0.77 T after E0 plus delta_0) would now fall inside it,
+so it moved to the end of B's window in the second period.
+
+7.12 CPU time of the whole-circuit and mismatch benches
+-------------------------------------------------------
+
+A profile of the whole-circuit bench over its first 16 ns at typical gave 3473
+time points, 3.1 Newton iterations a point and 85% of the time in loading the
+matrix, about 12 us for each of the 3100 PSP devices an iteration. Looser
+Newton tolerances (abstol 1e-9 to 1e-8, vntol 1e-5 to 1e-4) saved 4 to 5%. A
+10 ps step gave 2092 time points and 36% less time.
+
+The 5 ps step had been kept for the bridges, which see a crossing at the first
+time point after it: at 10 ps the arming delay moved by 6.4 ps, while the
+analog figures over a whole run at slow_hot moved by 0.3 to 0.4 ps (line
+entry, stop path, STOPPED path) and the supply by 0.5%. The logic's clock was
+first bridged from a copy of the CLK source with 1 fs edges, which fall on time
+points, delayed by the CLK pin buffer (checked against the bench's own
+crossing within 2 ps) and the counter latency. The arming delay then read
+832.4 ps at slow_hot, against 834.5 ps with the analog clock at 5 ps and
+840.8 ps at 10 ps, but every 1 fs edge restarts the step from a small value,
+and the run took 27.4 minutes against 23.4. The clock is now a ring of one
+XSPICE NAND gate of half a period, held until an edge that falls on a time
+point, which gives the same edges with no analog breakpoints. The capture
+margins are taken from the analog STOPPED edge plus the capture tree. The
+logic itself still sees STOPPED up to one step late (4.7 ps in the first
+conversion at slow_hot), well inside the margins. The bench now runs at 10 ps.
+
+The bench used to run 26 ns past the last E0, waiting for the encoder's four
+CLK/4 stages and the readout. The transistors now stop 6.5 ns after the last
+E0, once the last conversion has been handed to the encoder (26 ns at typical,
+for the continuous-mode cycles), and `benches/logic_replay.py` replays
+`luzem_control` in Icarus from the logic's recorded pins, with the clock
+continued at its recorded period, for the remaining results. Over the span of
+the record the replayed ENABLE and VALID edges and RESULT words must equal
+those of the logic in the loop within 2 ps, or the judge fails. This removes
+19.5 of 113 ns at three corners and 6 ns at typical.
+
+A mismatch sample spent 190 s on 5.85 ns, 46 ms an iteration against 36 ms in
+the larger whole-circuit netlist, because every device carries its own model
+under mismatch. Its stop now comes one period earlier, after two periods of a
+settled line; sample 1 at slow_hot gave the same DNL (0.05594 LSB) and bin
+(51.41 ps) in 153 s. At a 10 ps step the same sample gave 0.05595 LSB and
+51.47 ps in 71 s, and the bench now runs at 10 ps. Its one marginal tap, left
+unresolved at the end of the 5 ps run, resolved in the 10 ps run. The line benches end once their measured edges have left
+tap 71, 4.6 ns at fast_cold and 5 ns at typical instead of 6.5 ns; line_alone
+at fast_cold printed the same span (1.4977 ns) and bin (21.094 ps).

@@ -196,7 +196,7 @@ module luzem_encoder (
 
   always_comb begin
     int  period, since_rise, since_fall, from_a, from_b, distance_a, distance_b;
-    int  coarse_a, coarse_b, coarse, after_enable;
+    int  coarse_a, coarse_b, coarse, after_e0;
     logic overflow, near_start;
 
     period     = int'(s3_period);
@@ -219,16 +219,15 @@ module luzem_encoder (
                           + ((s3_fall > s3_rise) ? 1 : 0);
     coarse   = (distance_a >= distance_b) ? coarse_a : coarse_b;
 
-    // freeze time after E0 plus the latency, in 1/128 tap
-    after_enable = (coarse - 1) * period + since_rise - int'(s3_latency)
-                 + (CONFIG[6] ? period / 2 : 0);
+    // freeze time after E0, in 1/128 tap
+    after_e0 = (coarse - 1) * period + since_rise + (CONFIG[6] ? period / 2 : 0);
 
     // A stop already at the stop latch when ENABLE arms it freezes the line one
-    // latch-to-RUN delay after arming, 0.25 T to 0.60 T after E0 plus delta_0
-    // over the corners, so the window reaches 11T/16. The earliest stop that
-    // arrives after arming and is read unflagged is about 90 ps after it.
+    // latch-to-RUN delay after arming, 0.48 T to 1.04 T after E0 over the
+    // corners, so the window reaches 9T/8. The earliest stop that arrives after
+    // arming and is read unflagged is about 90 ps after it.
     overflow   = coarse > 63;
-    near_start = !overflow && coarse <= 2 && after_enable < period * 11 / 16;
+    near_start = !overflow && coarse <= 2 && after_e0 < period * 9 / 8;
 
     if (s3_no_stop)
       word_next = {3'b101, 6'd63, 7'd0};

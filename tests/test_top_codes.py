@@ -28,8 +28,16 @@ def make_vcd(events, names):
     return "\n".join(lines) + "\n"
 
 
-ALL_NAMES = (["dclk", "dvalid", "dstopped"] + [f"dres{k}" for k in range(16)]
+ALL_NAMES = (["dclk", "dvalid", "dstopped", "denable"] + [f"dres{k}" for k in range(16)]
              + [f"dtap{k}" for k in range(72)])
+
+
+@pytest.fixture
+def record_as_replay(monkeypatch):
+    """The replay stands in for itself: the record's own RESULT words."""
+    def results(folder, traces, words, enable, end, until):
+        return words
+    monkeypatch.setattr(top_codes.logic_replay, "results", results)
 
 
 def taps_changes(rise, fall):
@@ -183,8 +191,12 @@ LOG = """corner typical
 delta_0 24
 setup_ps 110
 judge_until 5.0e-08
+record_end 1.6e-08
+capture_ps 100
 schedule 1 e0 1.022e-08 offset 2.0e-10 arming_window 0
 schedule 2 e0 2.022e-08 offset 1.3e-09 arming_window 0
+conversion 1 e0 1.022e-08 enable 1.07e-08 stopped 1.2e-09 idd_ma 3.7
+conversion 2 e0 2.022e-08 enable 2.07e-08 stopped 9.2e-09 idd_ma 3.7
 """
 
 
@@ -209,9 +221,10 @@ def two_conversions(extra=()):
     return sorted(events, key=lambda event: event[0])
 
 
-def test_conversions_from_record(tmp_path):
+def test_conversions_from_record(tmp_path, record_as_replay):
     events = two_conversions()
     (tmp_path / "codes.vcd").write_text(make_vcd(events, ALL_NAMES))
+    (tmp_path / "pins.vcd").write_text(make_vcd([], ["dreset_n"]))
     (tmp_path / "run.log").write_text(LOG)
     assert top_codes.main(str(tmp_path)) == 0
     _, traces = top_codes.read_vcd((tmp_path / "codes.vcd").read_text())
@@ -220,6 +233,12 @@ def test_conversions_from_record(tmp_path):
     assert results == [result_word(1, 4), result_word(2, 6)]
     assert bins == [pytest.approx(0.05), pytest.approx(0.05)]
     assert captures == [pytest.approx(1.3), pytest.approx(9.3)]
+
+
+def test_missing_pin_record_fails(tmp_path, record_as_replay):
+    (tmp_path / "codes.vcd").write_text(make_vcd(two_conversions(), ALL_NAMES))
+    (tmp_path / "run.log").write_text(LOG)
+    assert top_codes.main(str(tmp_path)) == 1
 
 
 def test_missing_record_fails(tmp_path):
@@ -231,6 +250,32 @@ def test_garbled_record_fails(tmp_path):
     (tmp_path / "codes.vcd").write_text("$timescale 1 fs $end\n$enddefinitions $end\n#12\n1?\n")
     (tmp_path / "run.log").write_text(LOG)
     assert top_codes.main(str(tmp_path)) == 1
+
+
+def test_captures_from_the_analog_stopped_edge():
+    assert top_codes.read_log(LOG)[6] == [pytest.approx(1.3), pytest.approx(9.3)]
+
+
+def test_log_without_a_stopped_edge_fails():
+    with pytest.raises(top_codes.RecordError):
+        top_codes.read_log(LOG.replace("conversion 2 e0 2.022e-08 enable 2.07e-08 stopped 9.2e-09",
+                                       "conversion 2 e0 2.022e-08 enable stopped"))
+    with pytest.raises(top_codes.RecordError):
+        top_codes.read_log(LOG.replace("conversion 2 e0", "note 2 e0"))
+
+
+def test_log_without_record_end_fails():
+    with pytest.raises(top_codes.RecordError):
+        top_codes.read_log(LOG.replace("record_end 1.6e-08\n", ""))
+
+
+def test_words_from_the_replay_are_judged(tmp_path, monkeypatch):
+    def results(folder, traces, words, enable, end, until):
+        return [(5.3, result_word(1, 4)), (13.3, result_word(1, 6))]
+    monkeypatch.setattr(top_codes.logic_replay, "results", results)
+    _, traces = top_codes.read_vcd(make_vcd(two_conversions(), ALL_NAMES))
+    assert top_codes.conversions(traces, 2, words=results(*[None] * 6))[0] == \
+        [result_word(1, 4), result_word(1, 6)]
 
 
 def test_log_without_schedule_fails(tmp_path):

@@ -102,7 +102,7 @@ module tb_control;
 
   logic [15:0] expected [$];
   real         expected_offset [$];
-  real         enable_offset [$];
+  real         e0_offset [$];
   int          failures  = 0;
   int          checked   = 0;
   logic [15:0] words [$];
@@ -120,10 +120,10 @@ module tb_control;
     $display("FAIL result %h with no conversion pending", result);
   end else if (valid) begin
     logic [15:0] want;
-    real offset, after_enable;
+    real offset, after_e0;
     want         = expected.pop_front();
     offset       = expected_offset.pop_front();
-    after_enable = enable_offset.pop_front();
+    after_e0 = e0_offset.pop_front();
     words.push_back(result);
     checked++;
     if (want[15]) begin
@@ -138,13 +138,13 @@ module tb_control;
         $display("FAIL offset %8.1f ps: want COARSE %0d FINE %0d, got flags %b COARSE %0d FINE %0d",
                  offset, want[12:7], want[6:0], result[15:13], result[12:7], result[6:0]);
       end
-      if (after_enable > period * 11.0 / 16.0 + 60.0 && result[14] !== 1'b0) begin
+      if (after_e0 > period * 9.0 / 8.0 + 60.0 && result[14] !== 1'b0) begin
         failures++;
-        $display("FAIL offset %8.1f ps: NEAR_START at %0.1f ps after ENABLE", offset, after_enable);
+        $display("FAIL offset %8.1f ps: NEAR_START at %0.1f ps after E0", offset, after_e0);
       end
-      if (after_enable < period * 11.0 / 16.0 - 60.0 && result[14] !== 1'b1) begin
+      if (after_e0 < period * 9.0 / 8.0 - 60.0 && result[14] !== 1'b1) begin
         failures++;
-        $display("FAIL offset %8.1f ps: no NEAR_START at %0.1f ps after ENABLE", offset, after_enable);
+        $display("FAIL offset %8.1f ps: no NEAR_START at %0.1f ps after E0", offset, after_e0);
       end
     end
   end
@@ -202,7 +202,7 @@ module tb_control;
   endtask
 
   initial begin
-    real enable_time, e0_logic, e0_pin, offset, after_enable, stop_time;
+    real enable_time, e0_logic, e0_pin, offset, after_e0, stop_time;
     int  continuous, slot;
 
     void'($value$plusargs("period=%f", period));
@@ -256,13 +256,13 @@ module tb_control;
         end
       end
 
-      // NEAR_START is judged against the configured latency, not the true one
-      after_enable = offset - delta * period / 64.0 + (config_bits[6] ? period / 2.0 : 0.0);
+      // NEAR_START is judged from the freeze time after E0
+      after_e0 = offset + (config_bits[6] ? period / 2.0 : 0.0);
 
       if (no_stop) begin
         expected.push_back({3'b101, 6'd63, 7'd0});
         expected_offset.push_back(-1.0);
-        enable_offset.push_back(1.0e9);
+        e0_offset.push_back(1.0e9);
         if (i == count - 1) config_bits[7] = 1'b0;
         if (continuous && i != count - 1) @(negedge enable);
         else repeat (80) @(posedge clk_logic);
@@ -282,7 +282,7 @@ module tb_control;
         if (i == count - 1) config_bits[7] = 1'b0;
         expected.push_back(known_answer(offset));
         expected_offset.push_back(offset);
-        enable_offset.push_back(after_enable);
+        e0_offset.push_back(after_e0);
         if (continuous && i != count - 1) @(negedge enable);
         else repeat (6) @(posedge clk_logic);
       end

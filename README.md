@@ -40,8 +40,8 @@ The delay cell was chosen from a study of three latch families and a second roun
 was kept because it misses the bin by the least and draws no current once decided. Its feedback devices
 MFP and MFN pull to RUN rather than VSS, so that the sampler clears when RUN rises for the next flush
 (`doc/failures.rst`, section 7.7). A stop already at the stop latch when ENABLE arms it freezes the line one
-latch-to-RUN delay after arming, and the encoder flags every freeze less than 11T/16 after E0 plus delta_0
-with NEAR_START, judged from the phase (`rtl/luzem_control.rst`, section 6). The line is drawn by one
+latch-to-RUN delay after arming, and the encoder flags every freeze less than 9T/8 after E0 with
+NEAR_START, judged from the phase (`rtl/luzem_control.rst`, section 6). The line is drawn by one
 KLayout script as a row of 75 identical cells at a 5.6 um pitch, 420 um by 50.5 um, with the segment gates
 at the leaf points of the RUN straps (`doc/tdc_line_layout.png`).
 
@@ -126,7 +126,7 @@ make demo     # whole circuit at the typical corner: each conversion, each row a
 make test     # builds everything, runs signoff on each configuration, then the project's tests
 ```
 
-`make demo` runs the whole-circuit bench at the typical corner, which takes about 50 minutes of one core,
+`make demo` runs the whole-circuit bench at the typical corner, which takes about 30 minutes of one core,
 and prints each conversion (stop time, RESULT, NEAR_START, COARSE, FINE and interval), each row of that bench
 against its limit with met or missed, and the run folder. `make test` builds the netlists, the logic
 library and the layout, calls `signoff run` on every configuration in `signoff/`, and runs the project's
