@@ -215,8 +215,11 @@ does, and the bench or run that covers it.
    * - S6
      - CI took 60 minutes on 8 cores and about 460 CPU-minutes.
      - serious
-     - The mismatch bench takes one stop a sample of about 5 ns, the latch bench a drawn slice of nine taps,
-       and the line bench capacitor tap loads. The whole-circuit bench still dominates (README, CPU table).
+     - The mismatch bench takes one stop a sample of about 4 ns at a 10 ps step, the latch bench a drawn
+       slice of nine taps, and the line benches end once their edges have left the line. The whole-circuit
+       bench runs its transistors until the last hand-off, at a 10 ps step with a digital logic clock, and
+       replays the logic for the last results. CI took 50.8 minutes and 216 CPU-minutes (README, CPU
+       table), still over the budget.
      - CI run time
    * - S7
      - The error budget with cell and comparator jitter from ``.noise`` was not built.

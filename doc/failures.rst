@@ -1215,3 +1215,10 @@ settled line; sample 1 at slow_hot gave the same DNL (0.05594 LSB) and bin
 unresolved at the end of the 5 ps run, resolved in the 10 ps run. The line benches end once their measured edges have left
 tap 71, 4.6 ns at fast_cold and 5 ns at typical instead of 6.5 ns; line_alone
 at fast_cold printed the same span (1.4977 ns) and bin (21.094 ps).
+
+In the CI run of 3e43bb4 the four whole-circuit runs took 26.8 to 37.3 minutes
+each against 45.5 to 52.8 before, with eight or more runs on 8 cores, and the
+whole `.ci/run` took 50.8 minutes and 216 CPU-minutes against 68.8 and 292.
+No conversion was bad at any corner, the line distance came to 0.44 to
+0.89 LSB (0.45 to 0.83 LSB before, with the earlier stop placement) and the
+supply to 4.81 mA (4.80 mA before).

@@ -53,10 +53,10 @@ at the leaf points of the RUN straps (`doc/tdc_line_layout.png`).
 The table below gives each row of the specification and the project's own rows. Figures marked extracted
 come from the netlist that `signoff` extracts from the drawn line (Magic, capacitance only); the others come
 from the schematic netlists with the kit's `cparasitic` wire estimates. The run named "CI run" is
-`.ci/run` on a fresh clone of commit 61147a1 with an empty HOME (68.8 minutes, 292 CPU-minutes on 8 cores);
-it ended in SIGNOFF OPEN for both configurations and passed the project's tests. The final commit changes
-only the README, the pending reasons and the run-time message of `make demo`. The
-real-number model is not built yet, so no figure comes from it.
+`.ci/run` on a fresh clone of commit 3e43bb4 with an empty HOME (50.8 minutes, 216 CPU-minutes of user time
+on 8 cores); it ended in SIGNOFF OPEN for both configurations and passed the project's tests. The commits
+after it change only the README, the pending list and documents. The real-number model is not built yet,
+so no figure comes from it.
 
 | Row | Limit | Corner | Figure | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -64,12 +64,12 @@ real-number model is not built yet, so no figure comes from it.
 | mean_bin | at most 50 ps | slow_hot | 51.38 ps (49.30 ps on the schematic) | missed | extracted | CI run; schematic from signoff sim at af511b2 |
 | latch_resolve | at most 300 ps | slow_cold | 1444.2 ps on the drawn slice (477 ps on the single-cell study bench) | missed | extracted | CI run; study bench outside the project |
 | mismatch_edges | exactly 1, 8 samples | slow_hot, slow_cold | 1 in all 16 samples | met | extracted | CI run |
-| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.045 to 0.107 LSB (latch offset not included) | met | extracted | CI run |
+| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.045 to 0.103 LSB (latch offset not included) | met | extracted | CI run |
 | comparator_walk | at most 30 ps | every corner | 6.76 (typical), 15.97 (slow_hot), 9.21 (slow_cold), 15.60 ps (fast_cold) | met | schematic | CI run |
 | function_typical | 0 bad of 8 | typical | 0 | met | extracted line | CI run |
 | function_corners | 0 bad of 8 | every corner | 0 at every corner | met | extracted line | CI run |
-| function_linearity (project row) | at most 1.5 LSB | every corner | 0.83 (typical), 0.79 (slow_hot), 0.55 (slow_cold), 0.45 LSB (fast_cold) | met | extracted line | CI run |
-| supply_current | at most 6 mA | typical | 4.80 mA over two continuous-mode cycles; 4.11 mA E0 to STOPPED, worst conversion | met | extracted line | CI run |
+| function_linearity (project row) | at most 1.5 LSB | every corner | 0.57 (typical), 0.89 (slow_hot), 0.89 (slow_cold), 0.44 LSB (fast_cold) | met | extracted line | CI run |
+| supply_current | at most 6 mA | typical | 4.81 mA over two continuous-mode cycles; 4.19 mA E0 to STOPPED, worst conversion | met | extracted line | CI run |
 | review_cases_logic (project row) | 0 failures | RTL | 0 of 41 cases | met | RTL | CI run |
 | logic_reset | 0 unknown outputs | RTL | 0 in 92 samples | met | RTL | CI run |
 | line_drawn_bin (tdc_line) | at most 50 ps | typical, slow_hot, fast_cold | 31.97 (typical), 51.40 (slow_hot), 21.09 ps (fast_cold) | missed | extracted | CI run |
@@ -77,9 +77,13 @@ real-number model is not built yet, so no figure comes from it.
 
 In the whole-circuit bench every arming-window stop (30 ps after and 100 ps before the stop latch is armed)
 came out flagged NEAR_START at every corner. The capture margins that it prints, the distance of each capture
-from the nearest change of the counter read, less setup or hold, are 221 ps or more at typical and 246 ps at
-fast_cold, but -37 ps (slow_hot) and -38 ps (slow_cold) past the setup time for stops 20 ps inside a window
-edge: one delta_0 does not clear the slow setup (pending `capture_setup_margin`).
+from the nearest change of the counter read, less setup or hold, are at least 195 ps (typical), 69 ps
+(slow_hot), 73 ps (slow_cold) and 141 ps (fast_cold), with delta_0 = 15/64 and STOPPED reaching the capture
+registers through a clock tree of the CLK tree's buffer levels, whose delay the bench takes from the Liberty
+because the logic has not been through the flow yet (`doc/failures.rst`, section 7.11). The
+earlier bench, which clocked them from STOPPED directly, gave -37 and -38 ps at the slow corners. The logic
+in the bench sees STOPPED up to one 10 ps step late, which these margins cover; the printed margins come
+from the analog STOPPED edge.
 
 The drawn line is clean in the kit's DRC (0 errors) and matches its schematic in LVS (2532 devices, 95 ports),
 and the planted layout fault (a RUN via left out of the cell) is caught by LVS, in the same tdc_line run.
@@ -142,30 +146,31 @@ PDK in `$PDK_ROOT`. The Python packages imported are pytest and numpy, both inst
 ## 4. CPU time
 
 The table below gives each bench's time, one single-thread ngspice run each, taken from the start and end
-of each run's log in the CI run (section 2). Where more runs than cores ran at once, a run's time overstates its CPU
-time. Transient settings were chosen by measurement (`doc/failures.rst`, section 7.9): trapezoidal integration
-with the KLU solver, 2.5 ps steps where a span is printed, 5 ps in the mismatch and whole-circuit benches.
-The whole `.ci/run` misses the aim of 30 minutes on 8 cores and 200 CPU-minutes (pending `cpu_budget`): the
-whole-circuit bench alone takes 45 to 53 minutes a corner, because its eight conversions at 11 ns each,
-with the 26 ns wait for the last result, keep 72 extracted taps running for about 114 ns at a 5 ps step.
+of each run's log in the CI run (section 2). More runs than cores ran at once for most of it, so a run's time
+overstates its CPU time: a mismatch sample took 71 s of CPU alone in the work tree against 2.0 to 2.7 minutes
+in CI. Transient settings were chosen by measurement (`doc/failures.rst`, sections 7.9 and 7.12):
+trapezoidal integration with the KLU solver, 2.5 ps steps where a span is printed and 10 ps in the mismatch
+and whole-circuit benches. The whole-circuit bench runs its transistors until the last conversion has been
+handed to the encoder and replays the logic in Icarus for the last results, and its logic clock is digital,
+so that its events carry no time step.
 
 | Bench | Corner | Minutes a run | Runs | Minutes |
 |---|---|---|---|---|
-| top | every corner | 52.8 (typical), 45.5 (slow_hot), 45.9 (slow_cold), 50.9 (fast_cold) | 4 | 195.1 |
-| mismatch | 8 samples at slow_hot, 8 at slow_cold | 2.2 to 3.9 | 16 | 50.4 |
-| latch (drawn slice) | slow_cold | 19.8, started with eleven runs on 8 cores | 1 | 19.8 |
-| line | slow_hot, fast_cold | 6.4, 6.7 | 2 | 13.1 |
-| comparator | every corner | 1.5 to 1.6 | 4 | 6.2 |
-| line_alone (tdc_line) | typical, slow_hot, fast_cold | 6.4 to 6.5 | 3 | 19.3 |
-| DRC, LVS and extraction (tdc_line) | | 1.7 | 1 | 1.7 |
-| fault tree_leaf_swapped (line at fast_cold on a copy) | fast_cold | 5.3 | 1 | 5.3 |
-| fault run_via_missing (LVS on a copy) | | 0.5 | 1 | 0.5 |
-| Whole `.ci/run` (build, both signoff runs, RTL tests, pytest) | | 68.8 wall | | 292 CPU-minutes of user time |
+| top | every corner | 37.3 (typical), 26.8 (slow_hot), 27.5 (slow_cold), 34.8 (fast_cold) | 4 | 126.4 |
+| mismatch | 8 samples at slow_hot, 8 at slow_cold | 2.0 to 2.7 | 16 | 39.0 |
+| latch (drawn slice) | slow_cold | 22.5 | 1 | 22.5 |
+| line | slow_hot, fast_cold | 7.6, 5.8 | 2 | 13.4 |
+| comparator | every corner | 2.0 to 2.2 | 4 | 8.6 |
+| line_alone (tdc_line) | typical, slow_hot, fast_cold | 5.6, 7.2, 5.4 | 3 | 18.2 |
+| DRC, LVS and extraction (tdc_line) | | 1.8 | 1 | 1.8 |
+| fault tree_leaf_swapped (line at fast_cold on a copy) | fast_cold | 4.5 | 1 | 4.5 |
+| fault run_via_missing (LVS on a copy) | | 0.7 | 1 | 0.7 |
+| Whole `.ci/run` (build, both signoff runs, RTL tests, pytest) | | 50.8 wall | | 216 CPU-minutes of user time |
 
-With the earlier gear integration and the default solver, the same bench took 79 minutes at typical in a
-work-tree run that shared the cores with step experiments. On two cores the CI run would take about 150
-minutes, past the 120-minute limit of CI; cutting it needs fewer simulated nanoseconds in the whole-circuit
-bench, which its eight conversions and the 19 to 23 cycles from STOPPED to RESULT bound.
+The whole `.ci/run` still misses the aim of 30 minutes on 8 cores and 200 CPU-minutes (pending
+`cpu_budget`). `signoff` starts the benches in the order of the rows that use them, so the whole-circuit
+runs start about 9 minutes in, and the typical one, 113 ns with two continuous-mode cycles, ends the run.
+The earlier CI run of 61147a1 took 68.8 minutes and 292 CPU-minutes.
 
 ## 5. Error budget
 
@@ -174,7 +179,7 @@ quadrature. The comparator and cell jitters are estimates from `.noise` (`noise`
 work tree on the schematic cells): each stage is held at its switching point, its output noise from 10 MHz to
 100 GHz is taken over the slope of that output in a transient, and stages are taken as independent. The
 sampler's decision noise is not estimated, so the plan's 2 ps stands in its row. The mismatch term uses the
-0.15 LSB target for INL after gain calibration, because the bench measures DNL (at most 0.107 LSB over the
+0.15 LSB target for INL after gain calibration, because the bench measures DNL (at most 0.103 LSB over the
 16 samples) and not INL. The model bench that turns these terms into the precision row is not built yet.
 
 | Term | Source | Figure |
