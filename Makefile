@@ -35,7 +35,7 @@ build: netlists cosim layout
 
 # whole circuit at typical, eight conversions and the rows they hold
 demo: build
-	@echo "whole circuit at typical: about 30 minutes of one core"
+	@echo "whole circuit at typical: about 30 to 40 minutes of one core"
 	@signoff sim signoff/luzem.toml top --corner typical > build/demo.log 2>&1 || { tail -20 build/demo.log; exit 1; }
 	@python3 benches/demo_report.py build/demo.log
 	@echo "run folder: build/signoff/luzem.sim.top/spec/top/typical"

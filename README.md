@@ -130,9 +130,9 @@ make demo     # whole circuit at the typical corner: each conversion, each row a
 make test     # builds everything, runs signoff on each configuration, then the project's tests
 ```
 
-`make demo` runs the whole-circuit bench at the typical corner, which takes about 30 minutes of one core,
-and prints each conversion (stop time, RESULT, NEAR_START, COARSE, FINE and interval), each row of that bench
-against its limit with met or missed, and the run folder. `make test` builds the netlists, the logic
+`make demo` runs the whole-circuit bench at the typical corner, which took 37 minutes of one core in the
+CI run (cores shared with other runs), and prints each conversion (stop time, RESULT, NEAR_START, COARSE,
+FINE and interval), each row of that bench against its limit with met or missed, and the run folder. `make test` builds the netlists, the logic
 library and the layout, calls `signoff run` on every configuration in `signoff/`, and runs the project's
 tests. `signoff` is the sign-off tool that the project needs, installed on the machine (see `signoff help`).
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
