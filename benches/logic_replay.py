@@ -34,12 +34,22 @@ def port_map():
     return ports
 
 
+def reaching(trace, level):
+    """Indices where a [(time, level), ...] trace reaches level from the other known one."""
+    found = []
+    before = None
+    for index, (_, now) in enumerate(trace):
+        if now == level and before is not None and before != level:
+            found.append(index)
+        if now in "01":
+            before = now
+    return found
+
+
 def continued_clock(trace, after, until):
     """Clock edges after the last recorded one, at the recorded period, up to until."""
-    rises = [when for (when, level), (_, before) in zip(trace[1:], trace[:-1])
-             if level == "1" and before == "0"]
-    falls = [when for (when, level), (_, before) in zip(trace[1:], trace[:-1])
-             if level == "0" and before == "1"]
+    rises = [trace[index][0] for index in reaching(trace, "1")]
+    falls = [trace[index][0] for index in reaching(trace, "0")]
     if len(rises) < 2 or not falls:
         raise ReplayError("the clock record holds fewer than two periods")
     period = rises[-1] - rises[-2]
@@ -117,26 +127,17 @@ def parse(text):
 def valid_words(records):
     """[(time, RESULT)] at each VALID that rises from a known 0."""
     words = []
-    before = None
-    for when, _, valid, result in records:
-        if valid == "1" and before == "0":
-            if set(result) - set("01"):
-                raise ReplayError(f"unknown RESULT bit at {when:.3f} ns")
-            words.append((when, int(result, 2)))
-        if valid in "01":
-            before = valid
+    for index in reaching([(when, valid) for when, _, valid, _ in records], "1"):
+        when, _, _, result = records[index]
+        if set(result) - set("01"):
+            raise ReplayError(f"unknown RESULT bit at {when:.3f} ns")
+        words.append((when, int(result, 2)))
     return words
 
 
 def enable_rises(records):
-    rises = []
-    before = None
-    for when, enable, _, _ in records:
-        if enable == "1" and before == "0":
-            rises.append(when)
-        if enable in "01":
-            before = enable
-    return rises
+    trace = [(when, enable) for when, enable, _, _ in records]
+    return [trace[index][0] for index in reaching(trace, "1")]
 
 
 def agree(replayed, recorded, since, until, what):
@@ -198,8 +199,7 @@ def reset_release(trace):
     d_cosim gives its outputs their reset levels only at its first input event,
     so the edges before the release of reset are not compared.
     """
-    rises = [when for (when, level), (_, before) in zip(trace[1:], trace[:-1])
-             if level == "1" and before == "0"]
+    rises = reaching(trace, "1")
     if not rises:
         raise ReplayError("RESET_N never rises in the record")
-    return rises[-1]
+    return trace[rises[-1]][0]
