@@ -1222,3 +1222,24 @@ whole `.ci/run` took 50.8 minutes and 216 CPU-minutes against 68.8 and 292.
 No conversion was bad at any corner, the line distance came to 0.44 to
 0.89 LSB (0.45 to 0.83 LSB before, with the earlier stop placement) and the
 supply to 4.81 mA (4.80 mA before).
+
+7.13 Whole-circuit bench slips on the way
+-----------------------------------------
+
+The first whole run at slow_hot with the replay ended in an ngspice error after
+38 minutes, because eprvcd takes at most 93 nodes and the logic's other pins
+had been added to the 92 of the code record. They now go to a second file.
+Before the next long run, a 16 ns copy of the deck was run to reach the end of
+the control section.
+
+The first digital clock was a NOR gate fed back on itself and held by a
+bridged input. With uic every analog node is zero when the event solver first
+settles, so the hold input read low and the loop had no stable state
+(convergence failure at the clock node). A NAND ring, held by a low input,
+settled, but it started high, so d_cosim saw an edge at time zero and raised
+ENABLE within a picosecond instead of at the first clock edge. The stop latch
+was then armed while the comparator was still settling from zero, a false
+stop froze the line from 2 to 8 ns, and the line entry read 665 ps instead of
+340 ps. The clock is now an AND gate and an inverter, held low, which gives
+the same first edge and the same ENABLE as the bridged clock (checked on a
+16 ns run at slow_hot: line entry 339.87 ps, first conversion unchanged).
