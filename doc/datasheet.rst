@@ -215,8 +215,8 @@ comparator and tree benches were also run at slow_hot and fast_cold with the cap
 Nothing stopped working. The comparator walk reached 15.97 ps (ff MOS, -20 C, 1.32 V, wcs capacitors) and
 its delay 1036 ps (ss MOS, 85 C, 1.08 V, bcs capacitors). The stop tree's leaf skew of 10.4 ps at ff, 85 C
 and 1.08 V misses its 8 ps target as it does at slow_hot and slow_cold. The extracted line gave a mean bin
-of 31.69 ps and a span of 2.250 ns at ff, 85 C and 1.08 V, and 31.15 ps and 2.212 ns at ss, -20 C and 1.32
-V.
+of 31.69 ps and a span of 2.250 ns at ff, 85 C and 1.08 V, and 31.15 ps and 2.212 ns at ss, -20 C and
+1.32 V.
 
 6. Linearity
 ============
