@@ -1,0 +1,13 @@
+# ------------------------------------------------------------------------------
+# tracks.tcl  routing tracks on the cell grid
+# ------------------------------------------------------------------------------
+
+# The platform's tracks miss the 0.48 um site and 0.42 um row grid of the
+# cells, which slows detailed routing, so Metal1 to Metal5 share that grid.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+
+foreach layer {TopMetal1 TopMetal2} {
+  make_tracks $layer
+}
