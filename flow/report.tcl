@@ -46,8 +46,8 @@ if {$corner eq "typ"} {
 
   # every net toggles in one CLK period out of ten, clocks at their own rate
   set_power_activity -global -activity 0.1 -duty 0.5
-  set text [with_output_to_variable power { report_power }]
-  puts $power
+  with_output_to_variable text { report_power }
+  puts $text
   if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> total]} {
     error "no total in report_power"
   }
@@ -59,8 +59,9 @@ figure setup_slack_${corner}_ns [expr {[sta::worst_slack_cmd max] * 1e9}]
 figure hold_slack_${corner}_ns  [expr {[sta::worst_slack_cmd min] * 1e9}]
 
 foreach clock {CLK STOPPED} {
-  set text [with_output_to_variable latency { report_clock_latency -clocks $clock -digits 4 }]
-  puts $latency
+  # the body runs in the scope of with_output_to_variable, so the name goes in now
+  with_output_to_variable text "report_clock_latency -clocks $clock -digits 4"
+  puts $text
   if {![regexp {rise -> rise.*?\n\s*([-0-9.]+)\s+([-0-9.]+) latency} $text -> early late]} {
     error "no rise latency of $clock in report_clock_latency"
   }
