@@ -100,6 +100,16 @@ logic-test:
 logic-lint:
 	verilator --lint-only -Wall --top-module luzem_cosim $(RTL)
 
+# self-checking logic bench around the real-number model
+logic-bench:
+	tests/logic/run_logic.sh build/logic/bench
+
+# OpenROAD flow of the logic and its figures; not in CI, because detailed
+# routing does not converge yet (doc/failures.rst, section 9)
+.PHONY: logic-bench flow
+flow:
+	flow/flow_bench.sh
+
 # start converter skew and current at every corner
 start-corners: build/xschem/start_converter.spice
 	@for corner in typical slow_hot slow_cold fast_cold; do \

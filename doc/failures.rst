@@ -1243,3 +1243,99 @@ stop froze the line from 2 to 8 ns, and the line entry read 665 ps instead of
 340 ps. The clock is now an AND gate and an inverter, held low, which gives
 the same first edge and the same ENABLE as the bridged clock (checked on a
 16 ns run at slow_hot: line entry 339.87 ps, first conversion unchanged).
+
+8. Real-number model and its bench
+==================================
+
+8.1 Edges still reach the taps after the freeze
+-----------------------------------------------
+
+The first model run took the freeze of each RUN leaf at the mid-rail crossing of
+RUN and RUN_B, with the tap delays of the running line, and its codes came out
+one to two LSB below the transistor sweep at typical (agreement 2.0 LSB). The
+cells keep moving while RUN falls through the threshold of the segment gates
+and the sampler decides, so an edge about 47 ps past a tap at the mid-rail
+crossing still reaches the word. The bench now takes this aperture from the
+word of its first stop, as the time after the freeze that places the most
+taps (71 of 72 at typical), and the model adds it to every freeze. The sweep
+then agreed within 1.0 LSB at typical.
+
+8.2 Words read before the TAP outputs moved
+-------------------------------------------
+
+At slow_hot the first runs read each frozen word 0.6 ns after the freeze, as
+at typical, and the aperture came out at 160 to 200 ps with only 38 or 39 taps
+placed. The TAP outputs were still all low: at the slow corners the samplers
+and tap buffers first move them about 0.5 ns after the freeze. The words are
+now read 1.0 ns (slow), 0.7 ns (typical) and 0.5 ns (fast) after the freeze,
+and a tap still regenerating then is taken by its sign and counted.
+
+8.3 Time step of the sweep
+--------------------------
+
+The sweep of 16 stops at typical ran 52.5 ns of the whole line, comparator and
+tree in 967 s of CPU at a 10 ps step. At 20 ps it took 622 s, but single bins
+of the tap delays moved by up to 1 ps and four of the 16 transistor words by
+one code, so the bench stays at 10 ps.
+
+9. Conversion logic through the OpenROAD flow
+=============================================
+
+The first run of `flow/` (one run outside CI, two threads) took the logic
+through synthesis, floorplan, placement, clock tree and global routing, but
+not through detailed routing. The figures below come from the global-routing
+database with placement-estimated wires, the 5% derate and one Liberty corner
+at a time, so they are not sign-off figures.
+
+9.1 Encoder stage 4 far over its four cycles
+--------------------------------------------
+
+The path from the stage 3 edge positions to the result word (WORD[14],
+NEAR_START) takes about 16 ns at the slow corner against the 4 ns of its
+four-cycle budget, so setup slack came to -12.16 ns (slow) and -2.77 ns
+(fast). The stage computes both counter distances, both corrected counts and
+the freeze time after E0 as 32-bit integers, with a multiplication by the
+period, in one clock. Timing repair spent about 750 s of CPU after the clock
+tree and 1100 s in global routing on that path alone. The stage must be cut
+into two or three, with the arithmetic at its real widths, and the product
+(COARSE - 1) T replaced by a choice between 0 and T, since NEAR_START only
+looks at COARSE of 1 or 2. Not done yet.
+
+9.2 Reset release to about 1000 registers
+-----------------------------------------
+
+The synchronised reset drives about 1000 registers through a chain of small
+buffers about 4 ns long, and recovery fails by about 2.5 ns at the slow corner
+even with a two-cycle multicycle path (every register reloads its reset value
+until ARM has passed its synchroniser). A buffer tree on that net is needed.
+
+9.3 Clock trees of different depth
+----------------------------------
+
+With the kit's fanout limit of 8 the flow built six or seven sg13g2_buf_8
+levels for CLK (961 sinks) and four for STOPPED (128 sinks), so STOPPED
+arrives 0.15 to 0.3 ns earlier than CLK at the registers. delta_0 = 15/64 rests
+on the two trees having the same depth (rtl/luzem_control.rst, section 6), so
+the STOPPED tree must be padded to the CLK tree's depth, or delta_0 set from
+the routed trees.
+
+9.4 Detailed routing does not converge
+--------------------------------------
+
+10898 cells at 46% utilisation left 3396, 1318 and 1278 violations after the
+first three passes of the detailed router (about 16 CPU-minutes a pass), nearly
+all Metal2 shorts and spacing, with Metal4 and Metal5 almost unused. The run
+was stopped in the fourth pass after about 87 CPU-minutes. Lower utilisation
+and other track offsets are untried. Timing-driven global placement stopped
+in OpenSTA with an index out of range, so it is off.
+
+9.5 Size of the logic
+---------------------
+
+Synthesis gave 10898 cells with 995 flip-flops (0.13 mm2 of cells), most of
+them in the 72-tap encoder, the two 64-stage counters with their 128 capture
+registers and the FIFO. The power report of the placed design, with every net
+toggling once in ten CLK periods, gave 78.6 mA at typical. That activity is an
+assumption of the report, not the logic's own, and the figure stands against
+the plan's 0.7 mA only as a warning: the logic's current is open until the
+flow is routed and its activity is taken from a simulation of the logic.

@@ -16,6 +16,11 @@ PERIOD = 1e-9
 TAPS = 72
 AMPLITUDES_MV = [150, 200, 250, 300, 400]
 SLOT = 3e-9
+FIRST_SLOT = 2e-9
+
+# Stop pulses are 0.8 ns wide in both decks, so that the comparator sees the
+# same idle time before each edge and a slow comparator still sets the latch.
+WIDTH = 0.8e-9
 
 # Line settling before the delays are read, by process. The sweep's fill
 # takes the delay from the CLK pin to tap 0 and the line's span on the low
@@ -26,7 +31,12 @@ SPAN = {"ss": 4.0e-9, "tt": 2.6e-9, "ff": 1.8e-9}
 PIN_FIRST = 0.15e-9
 
 SWEEP_STOPS = 16
-CLEAR = 0.3e-9
+
+# ENABLE is held low this long to clear the stop latch and HOLD, and RUN comes
+# back this long after ENABLE falls (the tree alone at slow_hot needs 0.8 ns
+# of ENABLE low, and RUN returns about 0.95 ns after ENABLE falls).
+CLEAR = {"ss": 0.8e-9, "tt": 0.5e-9, "ff": 0.4e-9}
+RELEASE = {"ss": 1.0e-9, "tt": 0.7e-9, "ff": 0.5e-9}
 
 # Each frozen word is read from the TAP outputs this long after the freeze,
 # once the samplers have regenerated and HOLD has passed them on; at the slow
@@ -72,9 +82,10 @@ def cml_legs(vdd):
     positive, negative = [], []
     for slot, amplitude in enumerate(AMPLITUDES_MV + [250]):
         low = vdd - amplitude / 2000
-        start = 1e-9 + slot * SLOT
-        rise = start + (0.4e-9 if slot == len(AMPLITUDES_MV) else 1.5e-9)
-        fall = start + 2.3e-9
+        start = FIRST_SLOT + slot * SLOT
+        arming = slot == len(AMPLITUDES_MV)
+        rise = start + (0.4e-9 if arming else 1.5e-9)
+        fall = start + 2.3e-9 if arming else rise + WIDTH
         positive += [(start, low), (rise, low), (rise + 50e-12, vdd), (fall, vdd),
                      (fall + 50e-12, low)]
         negative += [(start, vdd), (rise, vdd), (rise + 50e-12, low), (fall, low),
@@ -85,7 +96,7 @@ def cml_legs(vdd):
 def enable_points(vdd):
     points = [(0, 0)]
     for slot in range(len(AMPLITUDES_MV) + 1):
-        start = 1e-9 + slot * SLOT
+        start = FIRST_SLOT + slot * SLOT
         high = start + (1.2e-9 if slot == len(AMPLITUDES_MV) else 0.4e-9)
         points += [(start, vdd), (start + 40e-12, 0), (high, 0), (high + 40e-12, vdd)]
     return points
@@ -95,9 +106,26 @@ def pwl(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
+def stop_path_netlist(positive, negative, enable):
+    """CML stop legs and ENABLE through their drivers into the comparator and tree."""
+    return f"""vstp   stp_src 0 pwl({pwl(positive)})
+vstn   stn_src 0 pwl({pwl(negative)})
+rstp   stp_src stop_p 50
+rstn   stn_src stop_n 50
+venb   enb_src 0 pwl({pwl(enable)})
+renb   enb_src enb_in 50
+xenb   enable enb_in vdd 0 sg13g2_buf_2
+
+xcomp  stop_p stop_n ibias stop vdd 0 stop_comparator
+xcstop stop 0 cparasitic C=6f
+xtree  stop enable run8 run7 run6 run5 run4 run3 run2 run1 run0
++      run_b8 run_b7 run_b6 run_b5 run_b4 run_b3 run_b2 run_b1 run_b0
++      hold stopped vdd 0 stop_tree"""
+
+
 def stop_deck(header, netlist, vdd):
     positive, negative = cml_legs(vdd)
-    end = 1e-9 + (len(AMPLITUDES_MV) + 1) * SLOT
+    end = FIRST_SLOT + (len(AMPLITUDES_MV) + 1) * SLOT
     loads = []
     for leaf, cells in enumerate(LEAF_CELLS):
         loads.append(f"xlr{leaf} run{leaf} 0 cparasitic C={cells * 15.7 + 8:.1f}f")
@@ -110,19 +138,7 @@ iref   vdd    ibias 20u
 rref   vdd    ibias 1meg
 
 * CML legs through 50 ohm, 40 ps edges
-vstp   stp_src 0 pwl({pwl(positive)})
-vstn   stn_src 0 pwl({pwl(negative)})
-rstp   stp_src stop_p 50
-rstn   stn_src stop_n 50
-venb   enb_src 0 pwl({pwl(enable_points(vdd))})
-renb   enb_src enb_in 50
-xenb   enable enb_in vdd 0 sg13g2_buf_2
-
-xcomp  stop_p stop_n ibias stop vdd 0 stop_comparator
-xcstop stop 0 cparasitic C=6f
-xtree  stop enable run8 run7 run6 run5 run4 run3 run2 run1 run0
-+      run_b8 run_b7 run_b6 run_b5 run_b4 run_b3 run_b2 run_b1 run_b0
-+      hold stopped vdd 0 stop_tree
+{stop_path_netlist(positive, negative, enable_points(vdd))}
 
 * RUN and RUN_B gate of the line's cells and leaf straps, as in the tree bench
 {chr(10).join(loads)}
@@ -167,7 +183,7 @@ def stop_path(vectors, vdd):
 
     comparator, run, stopped, hold, offsets = [], [], [], [], []
     for slot in range(len(AMPLITUDES_MV)):
-        start = 1e-9 + slot * SLOT + 1.4e-9
+        start = FIRST_SLOT + slot * SLOT + 1.4e-9
         pin = first_after(pins, start)
         if pin > start + 0.3e-9:
             raise MeasureError(f"no stop at the pins in slot {slot}")
@@ -182,7 +198,7 @@ def stop_path(vectors, vdd):
             raise MeasureError(f"stop path of slot {slot} is longer than 2 ns")
 
     # arming slot: STOP is high before ENABLE rises
-    start = 1e-9 + len(AMPLITUDES_MV) * SLOT
+    start = FIRST_SLOT + len(AMPLITUDES_MV) * SLOT
     arm = first_after(enable_rises, start + 1.1e-9)
     arming = first_after(stopped_rises, arm) - arm - np.mean(stopped)
     early = stopped_rises[(stopped_rises > start + 0.45e-9) & (stopped_rises < arm)]
@@ -190,7 +206,7 @@ def stop_path(vectors, vdd):
         raise MeasureError("STOPPED rose while ENABLE was low")
 
     # clear, from the second slot's ENABLE falling edge
-    clear_from = first_after(enable_falls, 1e-9 + SLOT - 0.1e-9)
+    clear_from = first_after(enable_falls, FIRST_SLOT + SLOT - 0.1e-9)
     clear = first_after(stopped_falls, clear_from) - clear_from
 
     return {
@@ -237,7 +253,7 @@ def sweep_schedule(process, path, comparator):
     for k in range(SWEEP_STOPS):
         amplitude = 150 + 250 * ((5 * k) % 16) / 15
         if k:
-            earliest = stops[-1]["freeze"] + READ[process] + CLEAR
+            earliest = stops[-1]["freeze"] + READ[process] + RELEASE[process]
             choices = []
             for phase in unused:
                 candidate = PIN_FIRST + phase + np.ceil((earliest - PIN_FIRST - phase) / PERIOD) * PERIOD
@@ -254,20 +270,23 @@ def sweep_schedule(process, path, comparator):
 def line_deck(header, netlist, vdd, process, stops):
     """Clock, start converter, extracted line, stop comparator and tree."""
     end = stops[-1]["freeze"] + READ[process]
-    enable = [(0, 0), (0.5e-9, 0), (0.54e-9, vdd)]
+    # ENABLE stays low until the comparator has settled from the zero start,
+    # so that no false stop freezes the line before the delays are read
+    enable = [(0, 0), (2.5e-9, 0), (2.54e-9, vdd)]
     positive, negative = [(0, vdd - 0.2)], [(0, vdd)]
     for stop in stops:
         pin, low = stop["pin"], vdd - stop["amplitude"] / 2000
         rest = positive[-1][1]
         positive += [(pin - 0.6e-9, rest), (pin - 0.55e-9, low), (pin, low),
-                     (pin + 50e-12, vdd), (pin + 0.4e-9, vdd), (pin + 0.45e-9, low)]
-        negative += [(pin, vdd), (pin + 50e-12, low), (pin + 0.4e-9, low),
-                     (pin + 0.45e-9, vdd)]
+                     (pin + 50e-12, vdd), (pin + WIDTH, vdd), (pin + WIDTH + 50e-12, low)]
+        negative += [(pin, vdd), (pin + 50e-12, low), (pin + WIDTH, low),
+                     (pin + WIDTH + 50e-12, vdd)]
 
     # ENABLE clears the latch once each word is read
     for stop in stops[:-1]:
         low = stop["freeze"] + READ[process]
-        enable += [(low, vdd), (low + 40e-12, 0), (low + CLEAR, 0), (low + CLEAR + 40e-12, vdd)]
+        high = low + CLEAR[process]
+        enable += [(low, vdd), (low + 40e-12, 0), (high, 0), (high + 40e-12, vdd)]
     taps = " ".join(f"tap{k}" for k in reversed(range(TAPS)))
     loads = "\n".join(f"xld{k} tap{k} 0 cparasitic C=7.5f" for k in range(TAPS))
     rails = " ".join(f"v(xline.p{cell}) v(xline.n{cell})" for cell in range(2, TAPS + 2))
@@ -287,19 +306,7 @@ xconv  clk    clk_p clk_n vdd 0 start_converter
 xcclkp clk_p 0 cparasitic C=4f
 xcclkn clk_n 0 cparasitic C=4f
 
-vstp   stp_src 0 pwl({pwl(positive)})
-vstn   stn_src 0 pwl({pwl(negative)})
-rstp   stp_src stop_p 50
-rstn   stn_src stop_n 50
-venb   enb_src 0 pwl({pwl(enable)})
-renb   enb_src enb_in 50
-xenb   enable enb_in vdd 0 sg13g2_buf_2
-
-xcomp  stop_p stop_n ibias stop vdd 0 stop_comparator
-xcstop stop 0 cparasitic C=6f
-xtree  stop enable run8 run7 run6 run5 run4 run3 run2 run1 run0
-+      run_b8 run_b7 run_b6 run_b5 run_b4 run_b3 run_b2 run_b1 run_b0
-+      hold stopped vdd 0 stop_tree
+{stop_path_netlist(positive, negative, enable)}
 xlstp  stopped 0 cparasitic C=10f
 xcap   cap_q cap_qn stopped vdd vdd vdd 0 sg13g2_dfrbp_1
 

@@ -141,7 +141,8 @@ and then calls `make test`.
 
 The tools needed are ngspice 45, xschem, KLayout with its Python module, Magic and Netgen (through
 `signoff`), Verilator (through `ngspice vlnggen`), Icarus Verilog, GNU make, `signoff`, and the IHP SG13G2
-PDK in `$PDK_ROOT`. The Python packages imported are pytest and numpy, both installed by `.ci/run`.
+PDK in `$PDK_ROOT`, and OpenROAD-flow-scripts in `$FLOW_HOME` with its Yosys (with `read_slang`) and
+OpenROAD. The Python packages imported are pytest, numpy and matplotlib, all installed by `.ci/run`.
 
 ## 4. CPU time
 
@@ -204,7 +205,9 @@ The folders follow the blocks, as listed below.
 | spice/ | tdc_line (and the script that writes it) and luzem_core above the leaf cells |
 | layout/ | KLayout script of the line, its slice and leaf cells, and their make rules |
 | rtl/ | luzem_control and the d_cosim top |
+| model/ | Real-number model of the analog core, its runner, and the model bench that feeds it from block runs |
+| flow/ | OpenROAD flow of luzem_control: settings, constraints, flow script and its bench |
 | benches/ | ngspice decks and their measurement scripts |
 | signoff/ | Configurations, copies of the locked limits, pending list |
-| doc/ | Design review, design failures, layout plot |
-| tests/ | Unit tests of measurement code, logic tests, planted faults, cases and fixtures |
+| doc/ | Datasheet and its plot script, design review, design failures, plots |
+| tests/ | Unit tests of measurement code, logic tests and the logic bench, planted faults, cases and fixtures |
