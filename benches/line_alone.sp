@@ -130,12 +130,12 @@ xrt70  tap70  0 cparasitic C=4.5f
 xrt71  tap71  0 cparasitic C=4.5f
 
 * reltol 1e-3 as on the schematic line bench.
-* Trapezoidal integration with the KLU solver and a 2.5 ps maximum step, chosen
+* Trapezoidal integration with the KLU solver and a 5 ps maximum step, chosen
 * by measurement on the extracted line at typical (8 ns run): against a 1 ps
-* gear and a 2 ps trapezoidal run (span 2.26857 and 2.26859 ns, bin 31.952 ps),
-* 2.5 ps moves the span by 0.27 ps and the bin by 0.004 ps in 359 s of CPU; 3 ps
-* moved the span by 0.59 ps, and the earlier 2 ps gear step with the default
-* solver by 1.3 ps in 736 s.
+* gear run (bin 31.952 ps), 5 ps moves the bin by 0.033 ps in 188 s of CPU and
+* 2.5 ps by 0.004 ps in 359 s; at slow_hot 5 ps gave 51.417 ps against 51.40 ps
+* at 2.5 ps. The span moves by 2.4 ps at 5 ps, so this bench prints the bin
+* alone; the span row is the line bench's, at 2.5 ps.
 .option reltol=1e-3 method=trap klu
 
 .control
@@ -155,7 +155,7 @@ end
 if vsup gt 1.26
   let t_end = 4.6e-9
 end
-tran 1p $&t_end 0 2.5p uic
+tran 1p $&t_end 0 5p uic
 
 * the same clock edge from tap 0 to tap 71, followed in steps of eight taps,
 * each shorter than one period
@@ -183,10 +183,8 @@ meas tran t_fall71 when v(xline.n73)=$&vh fall=1 td=$&t_fall64
 meas tran i_line avg i(vline) from=3n to=4n
 
 let span = (t_rise71 - t_rise0 + t_fall71 - t_fall0) / 2
-let span_ns = span * 1e9
 let bin_ps = span / 71 * 1e12
 let line_ma = -i_line * 1e3
-echo "span_ns = $&span_ns"
 echo "bin_ps = $&bin_ps"
 echo "line_current_ma = $&line_ma"
 .endc

@@ -56,25 +56,28 @@ def flagged(word):
 # ------------------------------------------------------------------------------
 
 def precision(rows, period_ps):
-    """RMS single-shot error after a gain and offset calibration.
+    """RMS single-shot error after the calibration that firmware would make.
 
-    The interval is (COARSE - 1) T + FINE t_bin - offset. t_bin and the offset
-    are fitted over the whole record by least squares, the best that one gain
-    and one offset can do, and the RMS of what is left is the precision.
+    The interval is (COARSE - 1) T + FINE t_bin - offset. t_bin comes from the
+    code density of FINE over the record (the period over the number of whole
+    codes that it holds) and the offset from the mean error, as from one known
+    delay. What is left is the precision.
     """
-    if len(rows) < 100:
-        raise RecordError("a precision record needs at least 100 stops")
+    if len(rows) < 1000:
+        raise RecordError("a precision record needs at least 1000 stops")
     bad = [row for row in rows if flagged(row[2])]
     if bad:
         raise RecordError(f"{len(bad)} of {len(rows)} stops came out flagged, first at {bad[0][0]} ps")
     offset = np.array([row[0] for row in rows])
     coarse = np.array([decode(row[2])["coarse"] for row in rows], dtype=float)
     fine = np.array([decode(row[2])["fine"] for row in rows], dtype=float)
-    within = offset - (coarse - 1) * period_ps
-    design = np.column_stack([fine, np.ones_like(fine)])
-    solution, _, _, _ = np.linalg.lstsq(design, within, rcond=None)
-    residual = within - design @ solution
-    return float(np.sqrt(np.mean(residual ** 2))), float(solution[0])
+    counts = np.array([np.sum(fine == code) for code in np.arange(fine.min(), fine.max() + 1)])
+    inner = counts[1:-1]
+    if len(inner) < 4 or np.any(inner == 0):
+        raise RecordError("the record does not fill the codes of one period")
+    bin_ps = period_ps * np.mean(inner) / len(rows)
+    error = offset - ((coarse - 1) * period_ps + fine * bin_ps)
+    return float(np.std(error)), float(bin_ps)
 
 
 def code_density(rows):

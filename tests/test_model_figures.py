@@ -44,7 +44,7 @@ def test_precision_doubles_with_the_bin():
 
 
 def test_precision_refuses_flagged_stops():
-    rows = ideal_record(50.0, 200)
+    rows = ideal_record(50.0, 2000)
     rows[5] = (rows[5][0], 250.0, word(2, 3, near_start=1))
     with pytest.raises(figures.RecordError):
         figures.precision(rows, 1000.0)
