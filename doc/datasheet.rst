@@ -165,7 +165,7 @@ T, is the width of bin k, and T divided by the number of FINE codes hit is the m
 5.1 Line and latch
 ------------------
 
-The figures below come from the CI run of commit 3e43bb4, all on the netlist extracted from the drawn
+The figures below come from the CI run of commit 7cbaead, all on the netlist extracted from the drawn
 line (capacitance only). The line alone is the drawn line driven by PDK cells in its own sign-off
 configuration, and the latch resolve is the time for a tap 1 mV off balance to reach within 10% of the
 rails after the stop, measured on a drawn slice of nine taps.
@@ -174,9 +174,9 @@ rails after the stop, measured on a drawn slice of nine taps.
 Parameter               Limit            Corner      Figure       Status
 ======================= ================ =========== ============ ========
 Mean bin                at most 50 ps    slow_hot    51.38 ps     missed
-Mean bin, line alone    at most 50 ps    typical     31.97 ps     met
-Mean bin, line alone    at most 50 ps    slow_hot    51.40 ps     missed
-Mean bin, line alone    at most 50 ps    fast_cold   21.09 ps     met
+Mean bin, line alone    at most 50 ps    typical     32.00 ps     met
+Mean bin, line alone    at most 50 ps    slow_hot    51.42 ps     missed
+Mean bin, line alone    at most 50 ps    fast_cold   21.14 ps     met
 Line span               at least 1.10 ns fast_cold   1.497 ns     met
 Latch resolve           at most 300 ps   slow_cold   1444.2 ps    missed
 ======================= ================ =========== ============ ========
@@ -189,7 +189,7 @@ single-cell bench of the delay cell study, run outside the project, gave 477 ps 
 -------------
 
 The stop path figures are given below. The comparator walk, its delay change between 150 mV and 400 mV
-of differential stop with 40 ps edges through 50 ohm, comes from the CI run of commit 3e43bb4. The stop
+of differential stop with 40 ps edges through 50 ohm, comes from the CI run of commit 7cbaead. The stop
 tree figures come from ``signoff sim`` of the tree bench at the tree sizing of commit 994eb01 and later.
 STOP to RUN0 is taken from the comparator output, and arming is the delay from ENABLE to STOPPED with the
 stop already high. Every figure here is on the schematic.
@@ -226,7 +226,7 @@ of 31.69 ps and a span of 2.250 ns at ff, 85 C and 1.08 V, and 31.15 ps and 2.21
 
 The DNL of the line was measured on the extracted line in 8 mismatch samples at each of slow_hot and
 slow_cold, and the whole-circuit bench checks eight conversions at each corner against a line of slope one
-through the others. The figures below come from the CI run of commit 3e43bb4.
+through the others. The figures below come from the CI run of commit 7cbaead.
 
 ================================== ================ =================== ==================== ======
 Parameter                          Limit            Corner              Figure               Status
@@ -246,33 +246,58 @@ whole-circuit bench runs the extracted line with the other blocks on their schem
 6.2 Code-density DNL and INL
 ----------------------------
 
-The code-density DNL and INL come from the real-number model bench, which is not built yet.
+The code-density DNL and INL of FINE come from the real-number model bench in the CI run of commit 7cbaead.
+At each corner the model, fed with the 72 rising and falling tap delays of the extracted line at that corner,
+converts 10000 stops at random phases with the jitter estimates on, and the share of stops in each code
+gives its width. The lowest and highest codes of the period are left out, because the period boundary cuts
+them short. With about 300 to 500 stops a code the figures resolve about 0.05 LSB, and like the mismatch
+figure they leave out the latch offsets.
 
-============================= ============= ==========
-Row                           Bench         Figure
-============================= ============= ==========
-DNL, code density             model bench   pending
-INL, code density             model bench   pending
-============================= ============= ==========
+============== ========== ========== ========== ==========
+Figure         typical    slow_hot   slow_cold  fast_cold
+============== ========== ========== ========== ==========
+DNL            0.157 LSB  0.096 LSB  0.125 LSB  0.156 LSB
+INL            0.151 LSB  0.123 LSB  0.092 LSB  0.343 LSB
+============== ========== ========== ========== ==========
+
+The DNL and INL at slow_hot are plotted below with the bin of every tap from the same run. The bins of
+even and odd taps part along the line, because even taps read one output rail of the cells and odd taps the
+other. The model bench's delays come from a 10 ps time step, which lengthens the mean bin by about 0.6% against
+the 2.5 ps of the line bench (51.68 ps against 51.38 ps at slow_hot).
+
+.. figure:: dnl_slow_hot.png
+   :width: 60%
+
+   Code-density DNL and INL of FINE at slow_hot, model on the extracted line's delays, CI run of commit
+   7cbaead.
+
+.. figure:: bin_slow_hot.png
+   :width: 60%
+
+   Bin against tap at slow_hot, rising and falling clock edges, extracted line (model bench, 10 ps step),
+   CI run of commit 7cbaead.
 
 7. Precision
 ============
 
-The single-shot precision comes from the real-number model bench, which is not built yet. Its rows are
-given below.
+The single-shot precision comes from the real-number model bench in the CI run of commit 7cbaead. The model
+converts 10000 stops at random times over eight periods, with amplitudes spread uniformly from 150 to
+400 mV, the comparator's walk and both jitter estimates, and the interval of each is read with t_bin from the
+code density of the same record and the offset from one known delay, as firmware would. The precision is the
+RMS error that is left. The specification holds it at slow_hot in every mismatch sample, and the stretch row
+at typical.
 
-================================== ================ ==================== ==========
-Row                                Limit            Corner               Figure
-================================== ================ ==================== ==========
-Precision, every mismatch sample   at most 20 ps    slow_hot, 4 samples  pending
-Precision, stretch row             at most 15 ps    typical              pending
-================================== ================ ==================== ==========
+=================================== ================ ==================== ============================== ======
+Row                                 Limit            Corner               Figure                         Status
+=================================== ================ ==================== ============================== ======
+Precision, every mismatch sample    at most 20 ps    slow_hot, 4 samples  15.33, 16.17, 16.29, 14.95 ps  met
+Precision, stretch row              at most 15 ps    typical              9.46 ps                        met
+=================================== ================ ==================== ============================== ======
 
-Until then the precision at slow_hot is budgeted from the bench figures below, added in quadrature. The
-two jitter terms are estimates from ``.noise`` in the noise bench on the schematic cells (``signoff sim``
-in the work tree of commit 61147a1), with the stages taken as independent. The quantization and walk
-terms come from the CI run of commit 3e43bb4. The mismatch term uses the 0.15 LSB target for INL after
-gain calibration, because the mismatch bench measures DNL and not INL.
+The nominal runs gave 15.54 ps at slow_hot, 15.20 ps at slow_cold and 7.40 ps at fast_cold. The budget
+below adds the bench figures at slow_hot in quadrature. The jitter terms are estimates from ``.noise`` in
+the noise bench on the schematic cells (``signoff sim`` in the work tree of commit 61147a1), with the stages
+taken as independent, and the mismatch term uses the 0.15 LSB target for INL after gain calibration.
 
 =================================================== ====================================== =========
 Term                                                Source                                 Figure
@@ -286,28 +311,40 @@ Mismatch INL after gain calibration, 0.15 LSB       target, not measured        
 Total                                                                                      17.5 ps
 =================================================== ====================================== =========
 
-The total stands against the specification's 20 ps. At typical the noise bench estimates 0.045 ps a
-stage for the cell and 0.15 ps for the comparator.
+The model stays below the budget because its figures follow quantization and walk with little else. Beyond
+those two, the four samples leave 0 to 3.2 ps in quadrature for the line's own INL after calibration, where
+the budget takes 7.7 ps, and the model leaves out the sampler's decision noise, for which the budget carries
+2 ps. The walk moves from sample to sample with the comparator's mismatch (3.0, 6.4, 20.8 and 20.8 ps), and
+the samples with the larger walk give the larger figures. The comparator delay against amplitude at
+slow_hot, from the model bench's own comparator run, is plotted below.
+
+.. figure:: walk_slow_hot.png
+   :width: 60%
+
+   Stop comparator delay from the STOP pins to the stop latch against the differential amplitude at slow_hot,
+   40 ps edges through 50 ohm, schematic (model bench), CI run of commit 7cbaead.
 
 8. Power
 ========
 
 The supply current of the transistor blocks was measured in the whole-circuit bench in the CI run of
-commit 3e43bb4, over two continuous-mode cycles and from E0 to STOPPED of the worst conversion. The
-running current of the 75 line cells comes from the line bench on the extracted line, whose run the
-project's results do not name.
+commit 7cbaead, over two continuous-mode cycles and from E0 to STOPPED of the worst conversion. The
+running current of the 75 line cells comes from the line-alone bench on the extracted line in the same run.
 
 ================================ ================ ============ ========== ==========
 Parameter                        Limit            Corner       Figure     Status
 ================================ ================ ============ ========== ==========
 Supply current, two cycles       at most 6 mA     typical      4.81 mA    met
 Supply current, E0 to STOPPED    at most 6 mA     typical      4.19 mA    met
-Line running current             4.3 mA budget    slow_hot     2.67 mA    within
-Line running current             4.3 mA budget    fast_cold    3.44 mA    within
+Line running current             4.3 mA budget    typical      3.10 mA    within
+Line running current             4.3 mA budget    slow_hot     2.60 mA    within
+Line running current             4.3 mA budget    fast_cold    3.45 mA    within
 Logic supply current                                           pending
 ================================ ================ ============ ========== ==========
 
-The logic supply current comes from the OpenROAD flow, which has not been run on the logic yet.
+The logic supply current comes from the OpenROAD flow, which does not reach a routed layout yet
+(section 9). Synthesis gives 10898 cells with 995 flip-flops, far more than the plan's 0.7 mA of logic
+current assumed, so that figure is open.
 
 9. Conversion logic implementation
 ==================================
@@ -321,8 +358,12 @@ A and B, and the hand-off registers read them no sooner than two cycles after it
 the capture registers are false paths for the CLK domain. The STOPPED clock tree must hold two
 sg13g2_buf_8 levels, as the CLK tree does, for delta_0 = 15/64 to hold at every corner.
 
-The slack and routing figures come from the OpenROAD flow, which has not been run on the logic yet. The
-rows are given below.
+The flow (``flow/``, ``make flow``) takes the logic through the PDK's stock OpenROAD flow with Yosys,
+floorplan, placement, the CLK and STOPPED clock trees and global routing. It does not yet reach a routed
+layout: detailed routing does not converge (1278 violations after three passes, mostly Metal2 shorts), and
+on the global-routing database the encoder's last stage misses its four-cycle setup by about 12 ns at the
+slow corner. The trees it builds differ in depth (six or seven buffer levels for CLK, four for STOPPED),
+against the two levels each that delta_0 = 15/64 assumes. The rows stay pending, as given below.
 
 ==================================== ================ ==========
 Row                                  Limit            Figure
@@ -337,21 +378,34 @@ Detailed routing violations          0                pending
 10. Real-number model
 =====================
 
-A real-number model of the analog core runs with the unchanged conversion logic. Its agreement with the
-transistor codes and the logic testbench around it come from the model bench, which is not built yet.
+A real-number SystemVerilog model of the analog core (``model/``) runs with the unchanged conversion logic,
+so that model and transistor codes come from one decoder. Each CLK edge reaches tap k after the tap's own
+rising or falling delay with a cell jitter that grows with the square root of the stages passed, the stop
+reaches the stop latch after a comparator delay interpolated over the amplitude with the comparator jitter,
+and each tap holds the level of the newest edge that reached it by the freeze plus an aperture, the time
+for which the cells keep moving while RUN falls (33 ps at typical, 61 ps at slow_hot). The logic's clock and
+STOPPED come through the counter latency and the STOPPED tree delay of the PDK's Liberty.
 
-==================================== ================ ==========
-Row                                  Limit            Figure
-==================================== ================ ==========
-Model against transistor codes       at most 1 LSB    pending
-Logic testbench, failures            0                pending
-==================================== ================ ==========
+The model bench takes every figure of the model from block runs at the same corner and mismatch sample,
+on the extracted line, and in each nominal run it also freezes the extracted line on 16 stops placed across
+two periods after E0. The logic testbench runs the model with hand-written figures of the typical and slow
+corners through 34 cases: a latency sweep, stop clocks locked to CLK at the ENABLE phase and 0.1% off its
+frequency, stop clocks faster and slower than CLK, back-to-back conversions, ARM during a frame, a full FIFO
+with OVERRUN, no stop, a stop during the flush, stuck and runt stops, and every SDO frame against RESULT.
+Both come from the CI run of commit 7cbaead.
+
+==================================== ================ ================================= ======
+Row                                  Limit            Figure                            Status
+==================================== ================ ================================= ======
+Model against transistor codes       at most 1 LSB    1 LSB at every corner, 16 stops   met
+Logic testbench, failures            0                0 in 34 cases                     met
+==================================== ================ ================================= ======
 
 11. Layout
 ==========
 
 The delay line is drawn by one KLayout script as a row of 75 identical cells at a 5.6 um pitch, 420 um by
-50.5 um, with the segment gates at the leaf points of the RUN straps. In the CI run of commit 3e43bb4 the
+50.5 um, with the segment gates at the leaf points of the RUN straps. In the CI run of commit 7cbaead the
 drawn line is clean in the PDK's DRC (0 errors) and matches its schematic in LVS (2532 devices, 95 ports).
 The comparator, stop tree, start converter and logic are not drawn yet, and their figures come from their
 schematics.
@@ -369,8 +423,9 @@ schematics.
 ---------------------
 
 The rows of the specification and the project's own rows are held by the benches below. In the CI run of
-commit 3e43bb4 the sign-off of both configurations ended open, with every failing item on the pending
-list, and the project's tests passed.
+commit 7cbaead the sign-off of tdc_line ended open and that of the models configuration failed on one planted
+fault alone (the comparator fault of section 12.2, since replanted), with every failing row on the pending
+list. The closing CI run is named in the README.
 
 ====================================== ================== ================ ================
 Row                                    Bench              Netlist          Status
@@ -381,12 +436,13 @@ mismatch_edges, mismatch_dnl           mismatch           extracted        met
 comparator_walk                        comparator         schematic        met
 function_typical, function_corners     top                extracted line   met
 function_linearity, supply_current     top                extracted line   met
+precision, precision_typical           model              model            met
+model_agreement                        model              model            met
+logic_bench                            logic              model and RTL    met
 review_cases_logic                     rtl_cases          RTL              met
 logic_reset                            reset              RTL              met
 line_drawn_bin                         line_alone         extracted        missed
 DRC and LVS of the drawn line          tdc_line           layout           met
-precision rows, model_agreement        model bench        model            pending
-logic_bench                            logic bench        model and RTL    pending
 flow rows (slack and routing)          OpenROAD flow      layout           pending
 ====================================== ================== ================ ================
 
@@ -394,13 +450,31 @@ function_linearity and review_cases_logic are the project's own rows. The logic 
 RTL in Icarus, with 0 failures in 41 stop sweep cases and 0 unknown outputs in 92 samples after reset. In
 the whole-circuit bench every stop placed in the arming window (30 ps after and 100 ps before the stop
 latch is armed) came out flagged NEAR_START at every corner. Its capture margins, the distance of each
-capture from the nearest change of the counter read less setup or hold, are at least 195 ps (typical), 69
-ps (slow_hot), 73 ps (slow_cold) and 141 ps (fast_cold). The bench takes the delay of the STOPPED clock
-tree from the Liberty, because the logic has not been through the flow. Two planted faults are caught: a
-stop tree leaf with RUN and RUN_B exchanged fails line_span, and a RUN via left out of the drawn cell
-fails LVS.
+capture from the nearest change of the counter read less setup or hold, are at least 195 ps (typical),
+69 ps (slow_hot), 73 ps (slow_cold) and 141 ps (fast_cold). The bench takes the delay of the STOPPED
+clock tree from the Liberty, because the logic has no routed layout yet.
 
-12.2 Misses and open items
+12.2 Planted faults
+-------------------
+
+Four faults are planted as patches applied to a copy, each caught by the row it names. They are listed
+below.
+
+============================================================ ================= ==========================
+Slip                                                         Caught by         Run
+============================================================ ================= ==========================
+Stop tree leaf with RUN and RUN_B exchanged                  line_span         CI run of commit 7cbaead
+RUN via left out of the drawn cell                           LVS               CI run of commit 7cbaead
+Encoder's B count without its one-period correction          logic_bench       CI run of commit 7cbaead
+Stop comparator first-stage loads 3 um wide, not 1.2 um      precision         closing CI run (README)
+============================================================ ================= ==========================
+
+The comparator fault was first planted at 4 um, where the comparator no longer fired at 150 mV in two
+mismatch samples, so the model bench stopped instead of printing a failing precision. At 3 um the walk grows
+to 69 to 238 ps over the four samples at slow_hot, and precision reached 24.6 and 67.2 ps in the two samples
+run by hand on copies of that run's fault folders.
+
+12.3 Misses and open items
 --------------------------
 
 The misses and unbuilt parts on the pending list are the following:
@@ -409,13 +483,13 @@ The misses and unbuilt parts on the pending list are the following:
   (section 5.1), because the drawn rails carry 5.4 fF and the sampler outputs 10 fF against the 1 fF
   estimates. No cell of the delay cell study met the bin and the latch resolve together.
 - The latch resolve misses the specification's 300 ps at slow_cold on the drawn slice (section 5.1).
+- The logic does not reach a routed layout in the OpenROAD flow, so its slack, routing and current rows are
+  open (section 9).
 - The stop tree's leaf skew misses its 8 ps target at slow_hot, at slow_cold and at ff, 85 C and 1.08 V
   (sections 5.2 and 5.3).
-- The DNL figure leaves out the latch offsets (section 6.1), and the sampler's decision noise is not
+- The DNL figures leave out the latch offsets (section 6), and the sampler's decision noise is not
   estimated (section 7).
-- The real-number model, its code-density test, the logic testbench around it, the planted model and logic
-  faults and the falling-edge twin line for time-over-threshold are not built, and the logic has not been
-  through the OpenROAD flow.
+- The falling-edge twin line for time-over-threshold is not built.
 - The single-cell bench of the chosen delay cell was run outside the project and is not committed.
-- The whole CI run takes 50.8 minutes and 216 CPU-minutes against the project's aim of 30 minutes and 200
+- The whole CI run takes 50.5 minutes and 297 CPU-minutes against the project's aim of 30 minutes and 200
   CPU-minutes.

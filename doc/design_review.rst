@@ -61,7 +61,7 @@ fails in some use) or minor.
        register tears or loses frames.
      - serious
      - Results enter an 8-deep FIFO; a frame is loaded only between frames; a full FIFO sets OVERRUN.
-     - logic tests; logic bench around the model, not built yet (pending)
+     - logic tests; logic bench around the model (full FIFO, OVERRUN and SDO cases)
    * - 6
      - The supply current left out real loads: tap buffers toggling into flip-flop pins, latch contention,
        and a whole-run average diluted by frozen time.
@@ -224,9 +224,10 @@ does, and the bench or run that covers it.
    * - S7
      - The error budget with cell and comparator jitter from ``.noise`` was not built.
      - serious
-     - The ``noise`` bench gives the comparator's first-stage jitter as an estimate. The cell's share is
-       not estimated yet.
-     - ``noise`` bench, README budget
+     - The ``noise`` bench gives the comparator's first-stage jitter and the cell's forward path as
+       estimates, and the model bench runs it at its own corner and puts both in the model. The sampler's
+       decision noise is not estimated yet (pending).
+     - ``noise`` and ``model`` benches, README budget
    * - S8
      - Every bench included the kit's cells by a path of one machine.
      - minor
@@ -277,6 +278,7 @@ does, and the bench or run that covers it.
    * - P5
      - Planted faults must aim at the shortest bench and at blocks that stay schematic.
      - minor
-     - Two faults so far: a leaf of the stop tree with RUN and RUN_B exchanged (``line_span``) and a RUN via
-       left out of the drawn cell (LVS).
+     - Four faults: a leaf of the stop tree with RUN and RUN_B exchanged (``line_span``), a RUN via left out
+       of the drawn cell (LVS), the stop comparator's first-stage loads drawn too wide (``precision``, through
+       the walk in the model), and the encoder's B count without its correction (``logic_bench``).
      - ``[[fault]]`` entries of both configurations

@@ -6,7 +6,8 @@ over a 64 ns range. A 6-bit coarse count of clock periods is interpolated by a 7
 delay line in which the clock runs continuously. The stop edge cuts the supply of every segment of the line
 and fires a dynamic comparator at every tap, a sampler whose cross-coupled pair regenerates the frozen
 clock level to the rails. The conversion control is synthesisable SystemVerilog. Every analog block uses
-sg13_lv devices at 1.08 to 1.32 V over -20 to 85 C, from one supply.
+sg13_lv devices at 1.08 to 1.32 V over -20 to 85 C, from one supply. The datasheet is
+`doc/datasheet.rst`; its plots are made by `doc/plots.py` from the model bench's run folders.
 
 ## 1. Block diagram
 
@@ -52,11 +53,14 @@ at the leaf points of the RUN straps (`doc/tdc_line_layout.png`).
 
 The table below gives each row of the specification and the project's own rows. Figures marked extracted
 come from the netlist that `signoff` extracts from the drawn line (Magic, capacitance only); the others come
-from the schematic netlists with the kit's `cparasitic` wire estimates. The run named "CI run" is
-`.ci/run` on a fresh clone of commit 3e43bb4 with an empty HOME (50.8 minutes, 216 CPU-minutes of user time
-on 8 cores); it ended in SIGNOFF OPEN for both configurations and passed the project's tests. The commits
-after it change only the README, the pending list and documents. The real-number model is not built yet,
-so no figure comes from it.
+from the schematic netlists with the kit's `cparasitic` wire estimates; the model's figures come from the
+model fed by block runs on the extracted line with the other blocks on their schematics. The run named "CI
+run" is `.ci/run` on a fresh clone of commit 7cbaead with an empty HOME (50.5 minutes, 297 CPU-minutes of
+user time on 8 cores). Its `signoff run` ended in SIGNOFF OPEN for tdc_line and in SIGNOFF FAIL for luzem
+for one cause, the planted comparator fault: at 4 um loads the comparator no longer fired at 150 mV in two
+of the four mismatch samples, so the model bench stopped there instead of printing a failing precision. The
+fault now plants 3 um loads (commit dcf47c8 and later), and the closing CI run is named in section 4. Every
+row figure below is from the first run; the benches are deterministic and the rows did not change.
 
 | Row | Limit | Corner | Figure | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -72,8 +76,12 @@ so no figure comes from it.
 | supply_current | at most 6 mA | typical | 4.81 mA over two continuous-mode cycles; 4.19 mA E0 to STOPPED, worst conversion | met | extracted line | CI run |
 | review_cases_logic (project row) | 0 failures | RTL | 0 of 41 cases | met | RTL | CI run |
 | logic_reset | 0 unknown outputs | RTL | 0 in 92 samples | met | RTL | CI run |
-| line_drawn_bin (tdc_line) | at most 50 ps | typical, slow_hot, fast_cold | 31.97 (typical), 51.40 (slow_hot), 21.09 ps (fast_cold) | missed | extracted | CI run |
-| precision, model_agreement, logic_bench, flow rows | | | not built | pending | | |
+| line_drawn_bin (tdc_line) | at most 50 ps | typical, slow_hot, fast_cold | 32.00 (typical), 51.42 (slow_hot), 21.14 ps (fast_cold) | missed | extracted | CI run |
+| precision | at most 20 ps, 4 samples | slow_hot | 15.33, 16.17, 16.29, 14.95 ps (samples 1 to 4) | met | model on the extracted line | CI run |
+| precision_typical (stretch) | at most 15 ps | typical | 9.46 ps | met | model on the extracted line | CI run |
+| model_agreement | at most 1 LSB | every corner | 1 LSB at every corner, 16 stops each | met | model against the extracted line | CI run |
+| logic_bench | 0 failures | RTL and model | 0 in 34 cases | met | model and RTL | CI run |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | | | no routed layout | pending | | |
 
 In the whole-circuit bench every arming-window stop (30 ps after and 100 ps before the stop latch is armed)
 came out flagged NEAR_START at every corner. The capture margins that it prints, the distance of each capture
@@ -85,9 +93,27 @@ earlier bench, which clocked them from STOPPED directly, gave -37 and -38 ps at 
 in the bench sees STOPPED up to one 10 ps step late, which these margins cover; the printed margins come
 from the analog STOPPED edge.
 
+The model agrees with the transistors within 1 LSB at every corner: in each nominal run of the model bench
+the extracted line froze on 16 stops, on 16 phases a sixteenth of a period apart placed across two periods
+after E0, and the model and the transistor words, both decoded by `luzem_control`, differed by at most one
+code (two to four of the 16 stops by one code, the others not at all). The model's own code density gives
+DNL of 0.16, 0.10, 0.13 and 0.16 LSB and INL of 0.15, 0.12, 0.09 and 0.34 LSB at typical, slow_hot,
+slow_cold and fast_cold, from 10000 stops each (the count limits the resolution to about 0.05 LSB), with the
+latch offsets left out as in the mismatch bench.
+
 The drawn line is clean in the kit's DRC (0 errors) and matches its schematic in LVS (2532 devices, 95 ports),
 and the planted layout fault (a RUN via left out of the cell) is caught by LVS, in the same tdc_line run.
-Misses and unbuilt parts stand in `signoff/pending` with their reasons. The design failures met on the way
+Four faults are planted in all: besides that one, a stop tree leaf with RUN and RUN_B exchanged fails
+line_span, the encoder's B count without its correction fails logic_bench (1413 failures over the 34
+cases), and the stop comparator's first-stage loads drawn 3 um wide instead of 1.2 um grow the walk to 69 to
+238 ps in the four samples at slow_hot and fail precision (24.6 and 67.2 ps in samples 4 and 2, run by hand
+on copies of the CI run's fault folders). The second-stage tail and load slips of the plan were tried first
+and grew the walk only to 13 to 28 ps at slow_hot, which the precision row does not catch.
+
+The logic's OpenROAD flow (`flow/`, `make flow`) runs through synthesis, placement, the clock trees and
+global routing, but detailed routing does not converge and the encoder's last stage misses its four-cycle
+setup by about 12 ns at the slow corner, so the flow rows stay pending and the flow is not in CI
+(`doc/failures.rst`, section 9). Misses and unbuilt parts stand in `signoff/pending` with their reasons. The design failures met on the way
 are in `doc/failures.rst`, and the review of the plan and of the first cut is in `doc/design_review.rst`.
 
 The stop tree and noise figures below come from `signoff sim` of the `tree` and `noise` benches on the
@@ -146,54 +172,87 @@ OpenROAD. The Python packages imported are pytest, numpy and matplotlib, all ins
 
 ## 4. CPU time
 
-The table below gives each bench's time, one single-thread ngspice run each, taken from the start and end
-of each run's log in the CI run (section 2). More runs than cores ran at once for most of it, so a run's time
-overstates its CPU time: a mismatch sample took 71 s of CPU alone in the work tree against 2.0 to 2.7 minutes
-in CI. Transient settings were chosen by measurement (`doc/failures.rst`, sections 7.9 and 7.12):
-trapezoidal integration with the KLU solver, 2.5 ps steps where a span is printed and 10 ps in the mismatch
-and whole-circuit benches. The whole-circuit bench runs its transistors until the last conversion has been
-handed to the encoder and replays the logic in Icarus for the last results, and its logic clock is digital,
-so that its events carry no time step.
+The table below gives each bench's time, one single-thread ngspice run each (the model bench: its block
+runs and the model, one after the other), taken from the start and end of each run's files in the CI run of
+7cbaead (section 2). More runs than cores ran at once for most of it, so a run's time overstates its CPU
+time: a mismatch sample took 71 s of CPU alone in the work tree against 1.6 to 2.6 minutes in CI.
+Transient settings were chosen by measurement (`doc/failures.rst`, sections 7.9, 7.12 and 8.3):
+trapezoidal integration with the KLU solver, 2.5 ps steps where a span is printed, 5 ps in the line-alone
+bench, which prints the bin alone, and 10 ps in the mismatch, model and whole-circuit benches. The
+whole-circuit bench runs its transistors until the last conversion has been handed to the encoder and
+replays the logic in Icarus for the last results, and its logic clock is digital, so that its events carry
+no time step.
 
 | Bench | Corner | Minutes a run | Runs | Minutes |
 |---|---|---|---|---|
-| top | every corner | 37.3 (typical), 26.8 (slow_hot), 27.5 (slow_cold), 34.8 (fast_cold) | 4 | 126.4 |
-| mismatch | 8 samples at slow_hot, 8 at slow_cold | 2.0 to 2.7 | 16 | 39.0 |
-| latch (drawn slice) | slow_cold | 22.5 | 1 | 22.5 |
-| line | slow_hot, fast_cold | 7.6, 5.8 | 2 | 13.4 |
-| comparator | every corner | 2.0 to 2.2 | 4 | 8.6 |
-| line_alone (tdc_line) | typical, slow_hot, fast_cold | 5.6, 7.2, 5.4 | 3 | 18.2 |
-| DRC, LVS and extraction (tdc_line) | | 1.8 | 1 | 1.8 |
-| fault tree_leaf_swapped (line at fast_cold on a copy) | fast_cold | 4.5 | 1 | 4.5 |
-| fault run_via_missing (LVS on a copy) | | 0.7 | 1 | 0.7 |
-| Whole `.ci/run` (build, both signoff runs, RTL tests, pytest) | | 50.8 wall | | 216 CPU-minutes of user time |
+| top | every corner | 34.9 (typical), 23.2 (slow_hot), 24.2 (slow_cold), 31.4 (fast_cold) | 4 | 113.7 |
+| model, nominal (block runs, 16-stop sweep, model) | every corner | 17.5 (typical), 20.7 (slow_hot), 19.8 (slow_cold), 15.6 (fast_cold) | 4 | 73.6 |
+| model, mismatch samples (block runs, model) | slow_hot | 4.1 to 4.5 | 4 | 17.1 |
+| mismatch | 8 samples at slow_hot, 8 at slow_cold | 1.6 to 2.6 | 16 | 35.4 |
+| latch (drawn slice) | slow_cold | 19.8 | 1 | 19.8 |
+| line | slow_hot, fast_cold | 6.7, 5.3 | 2 | 12.0 |
+| comparator | every corner | 1.5 to 1.7 | 4 | 6.6 |
+| logic bench, RTL cases, reset | RTL | 0.3, 0.2, under 0.1 | 3 | 0.5 |
+| line_alone (tdc_line) | typical, slow_hot, fast_cold | 3.5, 4.0, 3.7 | 3 | 11.2 |
+| DRC, LVS and extraction (tdc_line) | | 1.6 | 1 | 1.6 |
+| faults of luzem (line on a copy, model bench at four samples on a copy, logic bench on a copy) | | 7.8 in all | 3 | 7.8 |
+| fault run_via_missing (LVS on a copy) | | 0.5 | 1 | 0.5 |
+| Whole `.ci/run` (build, both signoff runs) | | 50.5 wall | | 297 CPU-minutes of user time |
 
-The whole `.ci/run` still misses the aim of 30 minutes on 8 cores and 200 CPU-minutes (pending
-`cpu_budget`). `signoff` starts the benches in the order of the rows that use them, so the whole-circuit
-runs start about 9 minutes in, and the typical one, 113 ns with two continuous-mode cycles, ends the run.
-The earlier CI run of 61147a1 took 68.8 minutes and 292 CPU-minutes.
+The whole `.ci/run` misses the aim of 30 minutes on 8 cores and 200 CPU-minutes by far (pending
+`cpu_budget`). The model bench added about 90 minutes of runs, most of it in its four 16-stop sweeps: each
+freeze of the extracted line needs a read of its word, a clear of the stop latch and a fill of fresh edges
+that reaches the encoder's second edges, 3 to 4 ns of the whole line a stop. On a machine with two cores
+the same work would take about two and a half hours, past the 120-minute limit. The earlier CI runs took
+50.8 minutes and 216 CPU-minutes (3e43bb4, no model bench) and 68.8 minutes and 292 CPU-minutes (61147a1).
 
-## 5. Error budget
+## 5. Real-number model and error budget
 
-The single-shot precision at slow_hot is budgeted below from the figures of the benches, added in
-quadrature. The comparator and cell jitters are estimates from `.noise` (`noise` bench, `signoff sim` in the
-work tree on the schematic cells): each stage is held at its switching point, its output noise from 10 MHz to
-100 GHz is taken over the slope of that output in a transient, and stages are taken as independent. The
-sampler's decision noise is not estimated, so the plan's 2 ps stands in its row. The mismatch term uses the
-0.15 LSB target for INL after gain calibration, because the bench measures DNL (at most 0.103 LSB over the
-16 samples) and not INL. The model bench that turns these terms into the precision row is not built yet.
+The model (`model/`) holds the analog core in its equations and runs the unchanged `luzem_control`, so its
+codes come from the same decoder as the transistors'. Each CLK pin edge reaches tap k after its own rising
+or falling delay, with a cell jitter that grows with the square root of the stages passed. The stop reaches
+the stop latch after a comparator delay interpolated over the amplitude (the walk) with the comparator
+jitter. The latch sets once armed, the line freezes one latch-to-RUN delay later, and each tap holds the
+level of the newest edge that reached it by the freeze plus an aperture, the time for which the cells keep
+moving while RUN falls (`doc/failures.rst`, section 8.1). The logic's clock and STOPPED come through the
+counter latency and the STOPPED tree delay of the kit's Liberty, as in the whole-circuit bench.
+
+The model bench (`model/run_bench.py`, bench `model`) simulates its blocks at the corner and mismatch sample
+that `signoff` gives it: the comparator and stop tree at five stop amplitudes, the `noise` deck for the two
+jitter estimates, and the extracted line with the start converter, comparator and tree for the 72 rising and
+72 falling tap delays and the leaves' freeze offsets. In the nominal run of each corner the same line run
+then freezes the line 16 times, on 16 phases a sixteenth of a period apart, each after a clear and a fill of
+fresh edges, and the model converts the same 16 stops, placed across two periods after E0. It prints the
+precision over 10000 random stops with amplitudes from 150 to 400 mV and both jitters, after a calibration
+of t_bin by code density and of the offset by one known delay, as firmware would, and the code-density DNL
+and INL of FINE from the same record. The jitter figures are `.noise` estimates and say so in the model's
+parameter file.
+
+The precision at slow_hot is budgeted below from the bench figures, added in quadrature, against the model's
+figure. The jitters are the `noise` bench's estimates at slow_hot on the schematic cells (each stage held at
+its switching point, its output noise from 10 MHz to 100 GHz over its slope in a transient, stages taken as
+independent). The sampler's decision noise is not estimated, so the plan's 2 ps stands in its row. The
+mismatch term uses the 0.15 LSB target for INL after gain calibration.
 
 | Term | Source | Figure |
 |---|---|---|
 | Quantization, 51.38 ps / sqrt(12) | extracted line, line bench at slow_hot | 14.8 ps |
-| Cell jitter over one period, 0.078 ps a stage over 20 stages | noise bench at slow_hot, estimate (0.045 ps a stage at typical) | 0.35 ps |
+| Cell jitter over one period, 0.078 ps a stage over 20 stages | noise bench at slow_hot, estimate | 0.35 ps |
 | Sampler decision noise | not estimated; the plan's figure | 2 ps |
-| Comparator jitter | noise bench at slow_hot, estimate (0.15 ps at typical) | 0.22 ps |
+| Comparator jitter | noise bench at slow_hot, estimate | 0.22 ps |
 | Walk, 16.0 ps spread uniformly over 150 to 400 mV | comparator bench at slow_hot | 4.6 ps |
 | Mismatch INL after gain calibration, 0.15 LSB | target, not measured | 7.7 ps |
 | Total | | 17.5 ps against 20 ps |
+| Model at slow_hot | model bench, CI run | 15.54 ps nominal, 14.95 to 16.29 ps in four mismatch samples |
 
-At 17.5 ps a 50 ps jitter reads as 53.0 ps, within the 10% that the 23 ps system precision allows.
+The model comes out below the budget because its figures follow quantization and walk with little else.
+With the mean bin of sample 4 (51.7 ps) quantization gives 14.9 ps, and with its 3.0 ps walk the sum is
+15.0 ps against the model's 14.95 ps; over the four samples what is left beyond quantization and walk comes
+to 0 to 3.2 ps in quadrature, the line's own INL after calibration (0.12 to 0.19 LSB in the code density),
+against the 7.7 ps that the budget takes for a 0.15 LSB target. The model also leaves out the sampler's
+decision noise, for which the budget carries 2 ps. The walk changes from sample to sample with the
+comparator's mismatch, from 3.0 to 20.8 ps. At 17.5 ps a 50 ps jitter reads as 53.0 ps, within the 10% that
+the 23 ps system precision allows.
 
 ## 6. Repository
 
