@@ -425,7 +425,8 @@ schematics.
 The rows of the specification and the project's own rows are held by the benches below. In the CI run of
 commit 7cbaead the sign-off of tdc_line ended open and that of the models configuration failed on one planted
 fault alone (the comparator fault of section 12.2, since replanted), with every failing row on the pending
-list. The closing CI run is named in the README.
+list. The CI run of commit a8ffbfc gave the same figure for every row, ended open on both configurations
+with all four faults caught, and passed the project's tests.
 
 ====================================== ================== ================ ================
 Row                                    Bench              Netlist          Status
@@ -466,13 +467,13 @@ Slip                                                         Caught by         R
 Stop tree leaf with RUN and RUN_B exchanged                  line_span         CI run of commit 7cbaead
 RUN via left out of the drawn cell                           LVS               CI run of commit 7cbaead
 Encoder's B count without its one-period correction          logic_bench       CI run of commit 7cbaead
-Stop comparator first-stage loads 3 um wide, not 1.2 um      precision         closing CI run (README)
+Stop comparator first-stage loads 3 um wide, not 1.2 um      precision         CI run of commit a8ffbfc
 ============================================================ ================= ==========================
 
 The comparator fault was first planted at 4 um, where the comparator no longer fired at 150 mV in two
 mismatch samples, so the model bench stopped instead of printing a failing precision. At 3 um the walk grows
-to 69 to 238 ps over the four samples at slow_hot, and precision reached 24.6 and 67.2 ps in the two samples
-run by hand on copies of that run's fault folders.
+to 69 to 238 ps over the four samples at slow_hot, and precision reaches 30.1, 67.2, 34.8 and 24.6 ps in
+samples 1 to 4 (CI run of commit a8ffbfc).
 
 12.3 Misses and open items
 --------------------------
@@ -491,5 +492,5 @@ The misses and unbuilt parts on the pending list are the following:
   estimated (section 7).
 - The falling-edge twin line for time-over-threshold is not built.
 - The single-cell bench of the chosen delay cell was run outside the project and is not committed.
-- The whole CI run takes 50.5 minutes and 297 CPU-minutes against the project's aim of 30 minutes and 200
+- The whole CI run takes 57.4 minutes and 335 CPU-minutes against the project's aim of 30 minutes and 200
   CPU-minutes.

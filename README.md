@@ -55,12 +55,13 @@ The table below gives each row of the specification and the project's own rows. 
 come from the netlist that `signoff` extracts from the drawn line (Magic, capacitance only); the others come
 from the schematic netlists with the kit's `cparasitic` wire estimates; the model's figures come from the
 model fed by block runs on the extracted line with the other blocks on their schematics. The run named "CI
-run" is `.ci/run` on a fresh clone of commit 7cbaead with an empty HOME (50.5 minutes, 297 CPU-minutes of
-user time on 8 cores). Its `signoff run` ended in SIGNOFF OPEN for tdc_line and in SIGNOFF FAIL for luzem
-for one cause, the planted comparator fault: at 4 um loads the comparator no longer fired at 150 mV in two
-of the four mismatch samples, so the model bench stopped there instead of printing a failing precision. The
-fault now plants 3 um loads (commit dcf47c8 and later), and the closing CI run is named in section 4. Every
-row figure below is from the first run; the benches are deterministic and the rows did not change.
+run" is `.ci/run` on a fresh clone of commit a8ffbfc with an empty HOME (57.4 minutes, 335 CPU-minutes of
+user time on 8 cores); it ended in SIGNOFF OPEN for both configurations, with all four planted faults
+caught, and passed the project's tests. The commits after it change only the README and documents. An
+earlier run of 7cbaead gave the same figure for every row (the benches are deterministic) but failed on the
+planted comparator fault: at 4 um loads the comparator no longer fired at 150 mV in two of the four mismatch
+samples, so the model bench stopped there instead of printing a failing precision, and the fault now plants
+3 um loads. The datasheet cites that run, whose figures are the same.
 
 | Row | Limit | Corner | Figure | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -105,9 +106,9 @@ The drawn line is clean in the kit's DRC (0 errors) and matches its schematic in
 and the planted layout fault (a RUN via left out of the cell) is caught by LVS, in the same tdc_line run.
 Four faults are planted in all: besides that one, a stop tree leaf with RUN and RUN_B exchanged fails
 line_span, the encoder's B count without its correction fails logic_bench (1413 failures over the 34
-cases), and the stop comparator's first-stage loads drawn 3 um wide instead of 1.2 um grow the walk to 69 to
-238 ps in the four samples at slow_hot and fail precision (24.6 and 67.2 ps in samples 4 and 2, run by hand
-on copies of the CI run's fault folders). The second-stage tail and load slips of the plan were tried first
+cases, run by hand), and the stop comparator's first-stage loads drawn 3 um wide instead of 1.2 um grow the
+walk to 69 to 238 ps in the four samples at slow_hot and fail precision (30.1, 67.2, 34.8 and 24.6 ps in
+samples 1 to 4). The second-stage tail and load slips of the plan were tried first
 and grew the walk only to 13 to 28 ps at slow_hot, which the precision row does not catch.
 
 The logic's OpenROAD flow (`flow/`, `make flow`) runs through synthesis, placement, the clock trees and
@@ -160,7 +161,9 @@ make test     # builds everything, runs signoff on each configuration, then the 
 CI run (cores shared with other runs), and prints each conversion (stop time, RESULT, NEAR_START, COARSE,
 FINE and interval), each row of that bench against its limit with met or missed, and the run folder. `make test` builds the netlists, the logic
 library and the layout, calls `signoff run` on every configuration in `signoff/`, and runs the project's
-tests. `signoff` is the sign-off tool that the project needs, installed on the machine (see `signoff help`).
+tests. `make logic-bench` runs the logic bench alone (a few seconds), and `make flow` runs the logic's OpenROAD
+flow, which is not in CI because it does not reach a routed layout yet (section 2). `signoff` is the
+sign-off tool that the project needs, installed on the machine (see `signoff help`).
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason, and it is not a sign-off. CI runs `.ci/run`, which installs what it uses
 and then calls `make test`.
@@ -173,9 +176,9 @@ OpenROAD. The Python packages imported are pytest, numpy and matplotlib, all ins
 ## 4. CPU time
 
 The table below gives each bench's time, one single-thread ngspice run each (the model bench: its block
-runs and the model, one after the other), taken from the start and end of each run's files in the CI run of
-7cbaead (section 2). More runs than cores ran at once for most of it, so a run's time overstates its CPU
-time: a mismatch sample took 71 s of CPU alone in the work tree against 1.6 to 2.6 minutes in CI.
+runs and the model, one after the other), taken from the start and end of each run's files in the CI run
+(section 2). More runs than cores ran at once for most of it, so a run's time overstates its CPU
+time: a mismatch sample took 71 s of CPU alone in the work tree against 1.7 to 2.6 minutes in CI.
 Transient settings were chosen by measurement (`doc/failures.rst`, sections 7.9, 7.12 and 8.3):
 trapezoidal integration with the KLU solver, 2.5 ps steps where a span is printed, 5 ps in the line-alone
 bench, which prints the bin alone, and 10 ps in the mismatch, model and whole-circuit benches. The
@@ -185,26 +188,27 @@ no time step.
 
 | Bench | Corner | Minutes a run | Runs | Minutes |
 |---|---|---|---|---|
-| top | every corner | 34.9 (typical), 23.2 (slow_hot), 24.2 (slow_cold), 31.4 (fast_cold) | 4 | 113.7 |
-| model, nominal (block runs, 16-stop sweep, model) | every corner | 17.5 (typical), 20.7 (slow_hot), 19.8 (slow_cold), 15.6 (fast_cold) | 4 | 73.6 |
-| model, mismatch samples (block runs, model) | slow_hot | 4.1 to 4.5 | 4 | 17.1 |
-| mismatch | 8 samples at slow_hot, 8 at slow_cold | 1.6 to 2.6 | 16 | 35.4 |
-| latch (drawn slice) | slow_cold | 19.8 | 1 | 19.8 |
-| line | slow_hot, fast_cold | 6.7, 5.3 | 2 | 12.0 |
-| comparator | every corner | 1.5 to 1.7 | 4 | 6.6 |
-| logic bench, RTL cases, reset | RTL | 0.3, 0.2, under 0.1 | 3 | 0.5 |
-| line_alone (tdc_line) | typical, slow_hot, fast_cold | 3.5, 4.0, 3.7 | 3 | 11.2 |
-| DRC, LVS and extraction (tdc_line) | | 1.6 | 1 | 1.6 |
-| faults of luzem (line on a copy, model bench at four samples on a copy, logic bench on a copy) | | 7.8 in all | 3 | 7.8 |
-| fault run_via_missing (LVS on a copy) | | 0.5 | 1 | 0.5 |
-| Whole `.ci/run` (build, both signoff runs) | | 50.5 wall | | 297 CPU-minutes of user time |
+| top | every corner | 38.4 (typical), 27.1 (slow_hot), 28.1 (slow_cold), 35.3 (fast_cold) | 4 | 128.9 |
+| model, nominal (block runs, 16-stop sweep, model) | every corner | 20.7 (typical), 22.9 (slow_hot), 22.7 (slow_cold), 18.2 (fast_cold) | 4 | 84.5 |
+| model, mismatch samples (block runs, model) | slow_hot | 4.6 to 4.8 | 4 | 18.9 |
+| mismatch | 8 samples at slow_hot, 8 at slow_cold | 1.7 to 2.6 | 16 | 35.5 |
+| latch (drawn slice) | slow_cold | 20.9 | 1 | 20.9 |
+| line | slow_hot, fast_cold | 7.2, 5.4 | 2 | 12.6 |
+| comparator | every corner | 1.9 to 2.1 | 4 | 8.1 |
+| logic bench, RTL cases, reset | RTL | 0.2, 0.1, under 0.1 | 3 | 0.3 |
+| line_alone (tdc_line) | typical, slow_hot, fast_cold | 3.8, 4.3, 3.6 | 3 | 11.7 |
+| DRC, LVS and extraction (tdc_line) | | 1.5 | 1 | 1.5 |
+| faults of luzem (line on a copy, model bench at four samples on a copy, logic bench on a copy) | | 10.3 in all | 3 | 10.3 |
+| fault run_via_missing (LVS on a copy) | | 0.6 | 1 | 0.6 |
+| Whole `.ci/run` (build, both signoff runs, RTL tests, pytest) | | 57.4 wall | | 335 CPU-minutes of user time |
 
 The whole `.ci/run` misses the aim of 30 minutes on 8 cores and 200 CPU-minutes by far (pending
-`cpu_budget`). The model bench added about 90 minutes of runs, most of it in its four 16-stop sweeps: each
+`cpu_budget`). The model bench added about 100 minutes of runs, most of it in its four 16-stop sweeps: each
 freeze of the extracted line needs a read of its word, a clear of the stop latch and a fill of fresh edges
 that reaches the encoder's second edges, 3 to 4 ns of the whole line a stop. On a machine with two cores
-the same work would take about two and a half hours, past the 120-minute limit. The earlier CI runs took
-50.8 minutes and 216 CPU-minutes (3e43bb4, no model bench) and 68.8 minutes and 292 CPU-minutes (61147a1).
+the same work would take close to three hours, past the 120-minute limit. Earlier CI runs took 50.5 minutes
+and 297 CPU-minutes (7cbaead, stopped by the signoff failure before the project's tests), 50.8 minutes and
+216 CPU-minutes (3e43bb4, no model bench) and 68.8 minutes and 292 CPU-minutes (61147a1).
 
 ## 5. Real-number model and error budget
 
