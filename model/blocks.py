@@ -169,7 +169,12 @@ def leaf_freeze(vectors, time, after, half):
 
 
 def stop_path(vectors, vdd):
-    """Delays of the stop path, in s, from the stop deck's waveforms."""
+    """Delays of the stop path, in s, from the stop deck's waveforms.
+
+    The model takes the walk, arming and clear from here. Its latch-to-RUN,
+    STOPPED and HOLD delays come from the line run, on the line's real load;
+    the latch-to-RUN delay here only places the sweep's stops before that run.
+    """
     time = vector(vectors, "time")
     half = vdd / 2
     difference = vector(vectors, "v(stop_p)") - vector(vectors, "v(stop_n)")
@@ -181,7 +186,7 @@ def stop_path(vectors, vdd):
     enable_rises = crossings(time, vector(vectors, "v(enable)"), half, True)
     enable_falls = crossings(time, vector(vectors, "v(enable)"), half, False)
 
-    comparator, run, stopped, hold, offsets = [], [], [], [], []
+    comparator, run, stopped, hold = [], [], [], []
     for slot in range(len(AMPLITUDES_MV)):
         start = FIRST_SLOT + slot * SLOT + 1.4e-9
         pin = first_after(pins, start)
@@ -191,7 +196,6 @@ def stop_path(vectors, vdd):
         freeze = leaf_freeze(vectors, time, pin, half)
         comparator.append(latch - pin)
         run.append(np.mean(freeze) - latch)
-        offsets.append(freeze - np.mean(freeze))
         stopped.append(first_after(stopped_rises, pin) - latch)
         hold.append(first_after(hold_rises, pin) - latch)
         if max(stopped[-1], hold[-1], run[-1]) > 2e-9:
@@ -212,11 +216,8 @@ def stop_path(vectors, vdd):
     return {
         "comparator": np.array(comparator),
         "run": float(np.mean(run)),
-        "stopped": float(np.mean(stopped)),
-        "hold": float(np.mean(hold)),
         "arming": float(arming),
         "clear": float(clear),
-        "leaf_offsets": np.mean(offsets, axis=0),
     }
 
 
@@ -341,7 +342,7 @@ def clock_edges(vectors, vdd):
     return rises, falls
 
 
-def tap_delays(vectors, vdd, reference, rising):
+def tap_delays(vectors, reference, rising):
     """Delay from one CLK pin edge to the same clock level at every tap.
 
     Each tap's crossing is the first after the previous tap's, less 10 ps for
@@ -399,8 +400,8 @@ def line_figures(vectors, vdd, process, stops):
     rises, falls = clock_edges(vectors, vdd)
     rise_reference = first_after(rises, 1.0e-9)
     fall_reference = first_after(falls, rise_reference)
-    delays = {"rise": tap_delays(vectors, vdd, rise_reference, True),
-              "fall": tap_delays(vectors, vdd, fall_reference, False)}
+    delays = {"rise": tap_delays(vectors, rise_reference, True),
+              "fall": tap_delays(vectors, fall_reference, False)}
 
     difference = vector(vectors, "v(stop_p)") - vector(vectors, "v(stop_n)")
     pins = crossings(time, difference, 0.0, True)
@@ -450,6 +451,5 @@ def line_figures(vectors, vdd, process, stops):
         "run": float(np.mean(runs)),
         "stopped": float(np.mean(stoppeds)),
         "hold": float(np.mean(holds)),
-        "leaf_offsets": leaf,
         "words": words,
     }

@@ -148,7 +148,7 @@ def main():
         raise SystemExit(f"no Liberty figures for process {process}")
 
     try:
-        stop_waves = blocks.run_ngspice(blocks.stop_deck(header, netlist, vdd), folder, "stop")
+        blocks.run_ngspice(blocks.stop_deck(header, netlist, vdd), folder, "stop")
         stop = blocks.stop_path(blocks.read_raw(os.path.join(folder, "stop.raw")), vdd)
         noise = noise_estimates(header, netlist, folder)
 
@@ -161,7 +161,6 @@ def main():
         line = blocks.line_figures(blocks.read_raw(os.path.join(folder, "line.raw")), vdd, process, stops)
     except (blocks.SimulationError, blocks.MeasureError) as error:
         raise SystemExit(f"block run failed: {error}")
-    del stop_waves
 
     write_params(os.path.join(folder, "model.params"), line, stop, noise, process, seed)
     period = blocks.PERIOD * 1e12
