@@ -1339,3 +1339,33 @@ toggling once in ten CLK periods, gave 78.6 mA at typical. That activity is an
 assumption of the report, not the logic's own, and the figure stands against
 the plan's 0.7 mA only as a warning: the logic's current is open until the
 flow is routed and its activity is taken from a simulation of the logic.
+
+8.4 False stop before the first arming
+--------------------------------------
+
+The first nominal run at slow_cold stopped with no clock crossing after
+1.73 ns. ENABLE rose at 0.54 ns, while the comparator was still settling from
+the zero start of the run, its output crossed mid-rail at 0.59 ns and STOPPED
+rose at 1.26 ns, so the line froze before the delays were read. ENABLE now
+stays low for the first 2.5 ns, with the line running.
+
+8.5 Stop latch not cleared between sweep stops
+----------------------------------------------
+
+The first nominal run at slow_hot froze once and never again: 0.3 ns of ENABLE
+low did not clear the stop latch, and STOPPED and HOLD stayed high (the tree
+alone needs about 0.8 ns at slow_hot, section 2.3.3). ENABLE is now held low
+for 0.8 ns (slow), 0.5 ns (typical) and 0.4 ns (fast), and the fill of each
+stop is counted from RUN coming back, 1.0, 0.7 and 0.5 ns after ENABLE falls.
+
+8.6 Stop pulse too short for a slow comparator
+----------------------------------------------
+
+The line run first used 0.4 ns stop pulses against the stop deck's 0.8 ns.
+With the planted comparator fault the comparator took about 1 ns at 150 mV and
+never fired on the shorter pulse, so the bench stopped without a figure. Both
+decks now use 0.8 ns pulses, so the comparator also sees the same idle time
+before each edge. At 4 um first-stage loads the faulty comparator still did
+not fire at 150 mV in two of four samples, even on 0.8 ns, and the bench
+exited instead of printing a failing precision (CI run of 7cbaead); the fault
+is planted at 3 um, where every sample fires and fails precision.
