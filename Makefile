@@ -34,11 +34,11 @@ include layout/Makefile.inc
 build: netlists cosim layout
 
 # whole circuit at typical, eight conversions and the rows they hold
+DEMO_RUN := build/signoff/luzem.sim.top/spec/top/typical
 demo: build
-	@echo "whole circuit at typical: about 30 to 40 minutes of one core"
+	@echo "whole circuit at typical: about DEMO_MINUTES minutes of one core"
 	@signoff sim signoff/luzem.toml top --corner typical > build/demo.log 2>&1 || { tail -20 build/demo.log; exit 1; }
-	@python3 benches/demo_report.py build/demo.log
-	@echo "run folder: build/signoff/luzem.sim.top/spec/top/typical"
+	@python3 benches/demo_report.py $(DEMO_RUN)
 
 # The configurations run side by side, so that the drawn line's checks overlap the
 # long benches of the models configuration; each log is printed once both end.
@@ -57,10 +57,15 @@ signoff: build
 	done; \
 	exit $$status
 
-tests: logic-test
+# Python packages that the benches, model and tests import
+.PHONY: python-packages
+python-packages:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+tests: python-packages logic-test
 	python3 -m pytest -q tests
 
-test: build signoff tests
+test: python-packages build signoff tests
 
 # ------------------------------------------------------------------------------
 # Block targets

@@ -150,12 +150,12 @@ def read_log(log):
     """Schedule and constants from the deck's log.
 
     Returns (stops, arming, delta_0 in periods, setup in ns, judge_until in ns,
-    record_end in ns, captures in ns): stops[k] is the offset of conversion
-    k + 1 from its E0 in ns, arming[k] is True for a stop that reaches the stop
-    latch in its arming window, records after judge_until belong to the
-    continuous part, which is not judged, the transistor run ends at
-    record_end, and captures[k] is the analog STOPPED edge of conversion k + 1
-    plus the capture clock tree's delay.
+    record_end in ns, captures in ns, e0 in ns): stops[k] is the offset of
+    conversion k + 1 from its E0 in ns, arming[k] is True for a stop that
+    reaches the stop latch in its arming window, records after judge_until are
+    not judged, the transistor run ends at record_end, captures[k] is the
+    analog STOPPED edge of conversion k + 1 plus the capture clock tree's
+    delay, and e0[k] is the E0 of conversion k + 1.
     """
     rows = {}
     stopped = {}
@@ -167,7 +167,8 @@ def read_log(log):
         if words[0] == "schedule":
             if len(words) != 8 or words[2] != "e0" or words[4] != "offset" or words[6] != "arming_window":
                 raise RecordError(f"unread schedule line {line!r}")
-            rows[int(float(words[1]))] = (float(words[5]) * 1e9, float(words[7]) != 0)
+            rows[int(float(words[1]))] = (float(words[5]) * 1e9, float(words[7]) != 0,
+                                          float(words[3]) * 1e9)
         elif words[0] == "delta_0" and len(words) == 2:
             delta = float(words[1]) / 64
         elif words[0] == "setup_ps" and len(words) == 2:
@@ -191,7 +192,7 @@ def read_log(log):
     if sorted(stopped) != sorted(rows):
         raise RecordError("the log has no STOPPED edge for every scheduled conversion")
     return ([rows[k][0] for k in sorted(rows)], [rows[k][1] for k in sorted(rows)], delta, setup,
-            until, end, [stopped[k] + capture for k in sorted(rows)])
+            until, end, [stopped[k] + capture for k in sorted(rows)], [rows[k][2] for k in sorted(rows)])
 
 
 def decode(result):
@@ -311,11 +312,12 @@ def recorded_words(traces):
     return [(when, word_at(traces, result_names, when)) for when in rising_edges(traces["dvalid"])]
 
 
-def conversions(traces, stop_count, until=float("inf"), words=None):
+def conversions(traces, stop_count, until=float("inf"), words=None, since=0.0):
     """Results, bins, result count, capture times and TAP words of each stop.
 
     words holds (time, RESULT) of each rising VALID, from the record where not
-    given.
+    given. STOPPED edges before since (the bench's probe stop before its first
+    conversion) are no conversions.
     """
     tap_names = [f"dtap{k}" for k in range(TAP_COUNT - 1, -1, -1)]
     for name in ["dstopped"] + tap_names:
@@ -324,7 +326,7 @@ def conversions(traces, stop_count, until=float("inf"), words=None):
     if words is None:
         words = recorded_words(traces)
     valid = [(when, result) for when, result in words if when < until]
-    stopped = [when for when in rising_edges(traces["dstopped"]) if when < until][:stop_count]
+    stopped = [when for when in rising_edges(traces["dstopped"]) if since <= when < until][:stop_count]
     results, bins, words = [], [], []
     for k in range(stop_count):
         results.append(valid[k][1] if k < len(valid) else None)
@@ -346,12 +348,12 @@ def main(folder):
         with open(os.path.join(folder, "pins.vcd")) as handle:
             traces.update(read_vcd(handle.read())[1])
         with open(os.path.join(folder, "run.log")) as handle:
-            stops, arming, delta, setup, until, end, captures = read_log(handle.read())
+            stops, arming, delta, setup, until, end, captures, e0 = read_log(handle.read())
         if "dclk" not in traces or "denable" not in traces:
             raise RecordError("no trace dclk or denable")
         replayed = logic_replay.results(folder, traces, recorded_words(traces),
                                         rising_edges(traces["denable"]), end, until)
-        results, bins, count, _, words = conversions(traces, len(stops), until, replayed)
+        results, bins, count, _, words = conversions(traces, len(stops), until, replayed, min(e0))
     except (OSError, RecordError, ValueError, logic_replay.ReplayError) as error:
         print(f"top_codes: {error}", file=sys.stderr)
         return 1
@@ -369,12 +371,18 @@ def main(folder):
     except RecordError as error:
         print(f"top_codes: {error}", file=sys.stderr)
         return 1
+    judged = [k for k in range(len(stops)) if intervals[k] is not None and not arming[k]]
+    offset = sum(intervals[k] - stops[k] for k in judged) / len(judged) if judged else None
+    if offset is not None:
+        print(f"fixed offset {offset:.4f} ns: mean of interval less stop over the judged conversions")
     clock = traces["dclk"]
     rises = [when for when in rising_edges(clock)]
     falls = [when for when, level in clock if level == "0"]
     margins = []
     for k, stop in enumerate(stops):
         shown = "missing" if intervals[k] is None else f"{intervals[k]:.4f} ns"
+        if intervals[k] is not None and offset is not None:
+            shown += f" (less the offset {intervals[k] - offset:.4f} ns)"
         code = "none" if results[k] is None else f"0x{results[k]:04x}"
         fields = "" if results[k] is None else \
             " (NEAR_START {near_start:d}, COARSE {coarse}, FINE {fine})".format(**decode(results[k]))

@@ -193,8 +193,8 @@ setup_ps 110
 judge_until 5.0e-08
 record_end 1.6e-08
 capture_ps 100
-schedule 1 e0 1.022e-08 offset 2.0e-10 arming_window 0
-schedule 2 e0 2.022e-08 offset 1.3e-09 arming_window 0
+schedule 1 e0 1.0e-09 offset 2.0e-10 arming_window 0
+schedule 2 e0 8.0e-09 offset 1.3e-09 arming_window 0
 conversion 1 e0 1.022e-08 enable 1.07e-08 stopped 1.2e-09 idd_ma 3.7
 conversion 2 e0 2.022e-08 enable 2.07e-08 stopped 9.2e-09 idd_ma 3.7
 """
@@ -289,6 +289,17 @@ def test_records_after_the_judged_part_are_left_out():
     _, traces = top_codes.read_vcd(make_vcd(events, ALL_NAMES))
     assert top_codes.conversions(traces, 2, 15.0)[2] == 2
     assert top_codes.conversions(traces, 2)[2] == 3
+
+
+def test_probe_stop_before_the_first_e0_is_no_conversion():
+    events = two_conversions([(200_000, {"dstopped": "1"}), (600_000, {"dstopped": "0"})])
+    _, traces = top_codes.read_vcd(make_vcd(events, ALL_NAMES))
+    assert top_codes.conversions(traces, 2, since=1.0)[3] == [pytest.approx(1.3), pytest.approx(9.3)]
+    assert top_codes.conversions(traces, 2)[3] == [pytest.approx(0.2), pytest.approx(1.3)]
+
+
+def test_e0_of_each_conversion_from_the_schedule():
+    assert top_codes.read_log(LOG)[7] == [pytest.approx(1.0), pytest.approx(8.0)]
 
 
 def test_garbled_schedule_line_fails():
