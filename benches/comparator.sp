@@ -53,28 +53,29 @@ xtree  stop enable
 +      run_b8 run_b7 run_b6 run_b5 run_b4 run_b3 run_b2 run_b1 run_b0
 +      hold stopped vdd 0 stop_tree
 
-* Each delay cell has 10.4 um of gate on RUN and 18 um on RUN_B, at 1.57 fF/um
-* (17 fF and 28 fF), and each leaf strap is taken as 10 fF. Leaves 0 to 2 carry
-* 9 cells and leaves 3 to 8 carry 8.
-xlr0   run0   0 cparasitic C=163f
-xlb0   run_b0 0 cparasitic C=262f
-xlr1   run1   0 cparasitic C=163f
-xlb1   run_b1 0 cparasitic C=262f
-xlr2   run2   0 cparasitic C=163f
-xlb2   run_b2 0 cparasitic C=262f
-xlr3   run3   0 cparasitic C=146f
-xlb3   run_b3 0 cparasitic C=234f
-xlr4   run4   0 cparasitic C=146f
-xlb4   run_b4 0 cparasitic C=234f
-xlr5   run5   0 cparasitic C=146f
-xlb5   run_b5 0 cparasitic C=234f
-xlr6   run6   0 cparasitic C=146f
-xlb6   run_b6 0 cparasitic C=234f
-xlr7   run7   0 cparasitic C=146f
-xlb7   run_b7 0 cparasitic C=234f
-xlr8   run8   0 cparasitic C=146f
-xlb8   run_b8 0 cparasitic C=234f
-xlhold hold    0 cparasitic C=102f
+* Line loads from the gate widths of delay_cell and segment_gate at 1.57 fF/um:
+* 15.7 fF of RUN and 7.5 fF of RUN_B a cell, 8 fF of strap a leaf, 9 cells on
+* leaves 0 to 2 and 8 on the others. HOLD reaches 144 tap buffer gates of 1 fF
+* over a 30 fF route.
+xlr0   run0   0 cparasitic C=149f
+xlb0   run_b0 0 cparasitic C=75.5f
+xlr1   run1   0 cparasitic C=149f
+xlb1   run_b1 0 cparasitic C=75.5f
+xlr2   run2   0 cparasitic C=149f
+xlb2   run_b2 0 cparasitic C=75.5f
+xlr3   run3   0 cparasitic C=134f
+xlb3   run_b3 0 cparasitic C=68f
+xlr4   run4   0 cparasitic C=134f
+xlb4   run_b4 0 cparasitic C=68f
+xlr5   run5   0 cparasitic C=134f
+xlb5   run_b5 0 cparasitic C=68f
+xlr6   run6   0 cparasitic C=134f
+xlb6   run_b6 0 cparasitic C=68f
+xlr7   run7   0 cparasitic C=134f
+xlb7   run_b7 0 cparasitic C=68f
+xlr8   run8   0 cparasitic C=134f
+xlb8   run_b8 0 cparasitic C=68f
+xlhold hold    0 cparasitic C=174f
 xlstp  stopped 0 cparasitic C=10f
 xcap   cap_q cap_qn stopped vdd vdd vdd 0 sg13g2_dfrbp_1
 

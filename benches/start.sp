@@ -22,12 +22,16 @@ xbuf   clk    clk_in vdd 0 sg13g2_buf_8
 
 xdut   clk    clk_p  clk_n vconv 0 start_converter
 
-* Each output carries the route of the core (4 fF) and a forward inverter gate of
-* the first lead dummy (4 fF) until the delay cell is drawn.
+* Each output carries the route of the core (4 fF) and the first lead dummy of
+* the drawn line. The extracted slice (both lead dummies and taps 0 to 8) stands
+* for the head of the line, with its leaf held running by kit cells and its tap
+* buffers gated off.
 xrp    clk_p  0 cparasitic C=4f
 xrn    clk_n  0 cparasitic C=4f
-xgp    clk_p  0 cparasitic C=4f
-xgn    clk_n  0 cparasitic C=4f
+xslice clk_p clk_n run0 run_b0 hold tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 vdd 0 tdc_slice
+xrun   run0   vdd  vdd 0 sg13g2_buf_8
+xrunb  run_b0 0    vdd 0 sg13g2_buf_8
+xhold  hold   0    vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
