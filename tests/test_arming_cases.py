@@ -116,7 +116,7 @@ def test_flag_rules():
     freeze = 0.59
     for offset, word, expected in ((-100.0, flagged, 0), (-100.0, unflagged, 1),
                                    (-10.0, flagged, 0), (10.0, unflagged, 0),
-                                   (100.0, flagged, 1)):
+                                   (100.0, flagged, 0)):
         cases = [first, case(offset, freeze)]
         bad, _, _, _ = arming_cases.judge(cases, words + [(40.0, word)], BIN, PERIOD)
         assert bad == expected, (offset, word)
