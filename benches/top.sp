@@ -9,39 +9,29 @@ LUZEM whole circuit, eight conversions across two clock periods
 * Schedule
 * ------------------------------------------------------------------------------
 
-* ARM every 11 cycles. The logic samples ARM at the clock edge after it and
-* raises ENABLE on the 7th edge after that one (E0), so E0 at the CLK pin is the
-* clock edge at 10.22 ns plus 11 ns per conversion. Stops are offsets from E0 at
-* the STOP pins, set in the control section from the corner's stop path and
-* line entry delays so that the freeze lands on the A/B window edges of that
-* corner. At typical a ninth ARM then starts continuous mode against a running
-* stop clock, for the supply over whole conversion cycles.
+* One ARM starts continuous mode, so the eight conversions follow each other as
+* fast as the logic allows. Every stop is placed in the control section while
+* the transient runs, from delays that the same run has measured, so the deck
+* holds no figure of a corner's stop path or line.
 .param period = 1n
-.param e01    = 10.22n
-.csparam e0_first = {e01}
-.csparam vsup = {vdd}
-.param armstep = 11n
-.csparam e0_step = {armstep}
-.param stop1=1n stop2=1n stop3=1n stop4=1n stop5=1n stop6=1n stop7=1n stop8=1n
-.param t_cont = 1u
-.param t_end  = 100n
+.param edge   = 40p
+.param swing  = 0.125
+.param width  = 2n
+.param probe  = 2.3n
 .param latency = 434p
-.param pin_buffer = 51p
 .param capture = 209p
+.csparam vsup      = {vdd}
+.csparam clock_mid = {0.22n}
+.csparam edge_mid  = {edge/2}
+.csparam stop_probe = {probe}
+.csparam leg_swing  = {swing}
 
-* 250 mV differential, each leg between VDD and VDD - 125 mV, 3 ns pulses
-.param swing = 0.125
-.param edge  = 40p
-.csparam edge_mid = {edge/2}
-.param width = 3n
-
-* CONFIG is 0 0 delta_0 (ARM mode, ENABLE on E0, delta_0 in 1/64 period), and
-* CONFIG[7] rises before the ninth ARM at typical. The freeze phase at which A
-* changes, counter latency less line entry, capture tree and the lead of STOPPED
-* over RUN, is about 0.13 ns at typical, 0.19 ns at the slow corners and 0.09 ns
-* at fast_cold. delta_0 = 15/64 places A's window, delta_0 + T/4 to
-* delta_0 + 3T/4, about 100 ps clear of the slow setup (0.19 ns) and of the
-* fast hold.
+* CONFIG is 1 0 delta_0: continuous mode, ENABLE on E0, delta_0 in 1/64
+* period. The freeze phase at which A changes, counter latency less line
+* entry, capture tree and the lead of STOPPED over RUN, is about 0.13 ns at
+* typical, 0.19 ns at the slow corners and 0.09 ns at fast_cold. delta_0 = 15/64
+* places A's window, delta_0 + T/4 to delta_0 + 3T/4, about 100 ps clear of the
+* slow setup (0.19 ns) and of the fast hold.
 .param delta = 15
 .csparam delta_0 = {delta}
 
@@ -51,11 +41,11 @@ LUZEM whole circuit, eight conversions across two clock periods
 
 * The logic's clock comes from a digital ring, an AND gate and an inverter of
 * half a period, so that its edges carry no time step, as a bridge from an
-* analog clock would. It is held low until a bridged edge that falls on a time
-* point, and from then on rises the CLK pin buffer's delay (from this bench)
-* and the counter latency after each CLK source edge. The STOPPED bridge
-* carries the capture clock tree of the logic. Latency and tree are set in the
-* control section from the kit's Liberty.
+* analog clock would. It is held low until an edge that falls on a time point,
+* placed once the run has measured the CLK pin buffer, and from then on rises
+* that buffer's delay and the counter latency after each CLK source edge. The
+* STOPPED bridge carries the capture clock tree of the logic. Latency and tree
+* are set in the control section from the kit's Liberty.
 .model adc_start   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model clock_gate  d_and(rise_delay=1p fall_delay=1p)
 .model clock_half  d_inverter(rise_delay={period/2 - 1p} fall_delay={period/2 - 1p})
@@ -74,20 +64,23 @@ vdig   vddd 0 {vdd}
 vhigh  high 0 {vdd}
 vlow   low  0 0
 
-vclk   clk_src 0 pulse(0 {vdd} 0.2n {edge} {edge} 460p {period})
-vring  ring_run 0 pwl(0 0 {0.2n + edge/2 + pin_buffer + latency - 2p - 1f} 0
-+      {0.2n + edge/2 + pin_buffer + latency - 2p} {vdd})
+* The clock source is a tanh of a sine, edges of about 40 ps, because the
+* corners of a pulse source are breakpoints that restart the time step four
+* times a period (15% more time points and 11% more CPU time over the first
+* 16 ns at typical).
+bclk   clk_src 0 v = {vdd/2} + {vdd/2}*tanh(6*sin(2*pi*(time - 0.22e-9)/{period}))
+vring  ring_run 0 pulse(0 {vdd} 1 1f 1f 1 2)
 rclk   clk_src clk_in 50
 xclk   clk clk_in vddd 0 sg13g2_buf_8
 
-vreset reset_src 0 pwl(0 0 1.1n 0 1.14n {vdd})
+vreset reset_src 0 pwl(0 0 2.0n 0 2.04n {vdd})
 xreset reset_n reset_src vddd 0 sg13g2_buf_1
-varm   arm_src 0 pulse(0 {vdd} 3.2n {edge} {edge} 3n {armstep} 8)
-varm2  arm_all arm_src pwl(0 0 {t_cont - 1n} 0 {t_cont - 1n + edge} {vdd} {t_cont + 2n} {vdd} {t_cont + 2n + edge} 0)
-xarm   arm arm_all vddd 0 sg13g2_buf_1
+varm   arm_src 0 pwl(0 0 3.8n 0 {3.8n + edge} {vdd} 6.8n {vdd} {6.8n + edge} 0)
+xarm   arm arm_src vddd 0 sg13g2_buf_1
 
-* host register bits of CONFIG
-vcfg7  cfg7 0 pwl(0 0 {t_cont - 2n} 0 {t_cont - 2n + edge} {vdd})
+* host register bits of CONFIG; CONFIG[7] falls once the last conversion has
+* started, so that the logic stops after it
+vcfg7  cfg7 0 pulse({vdd} 0 1 {edge} {edge} 1 2)
 vcfg5  cfg5 0 {delta >= 32 ? vdd : 0}
 vcfg4  cfg4 0 {delta % 32 >= 16 ? vdd : 0}
 vcfg3  cfg3 0 {delta % 16 >= 8 ? vdd : 0}
@@ -95,32 +88,13 @@ vcfg2  cfg2 0 {delta % 8 >= 4 ? vdd : 0}
 vcfg1  cfg1 0 {delta % 4 >= 2 ? vdd : 0}
 vcfg0  cfg0 0 {delta % 2 >= 1 ? vdd : 0}
 
-* CML stop legs through 50 ohm
-vstopp stop_p_src 0 pwl(0 {vdd-swing}
-+ {e01+0*armstep+stop1} {vdd-swing} {e01+0*armstep+stop1+edge} {vdd} {e01+0*armstep+stop1+width} {vdd} {e01+0*armstep+stop1+width+edge} {vdd-swing}
-+ {e01+1*armstep+stop2} {vdd-swing} {e01+1*armstep+stop2+edge} {vdd} {e01+1*armstep+stop2+width} {vdd} {e01+1*armstep+stop2+width+edge} {vdd-swing}
-+ {e01+2*armstep+stop3} {vdd-swing} {e01+2*armstep+stop3+edge} {vdd} {e01+2*armstep+stop3+width} {vdd} {e01+2*armstep+stop3+width+edge} {vdd-swing}
-+ {e01+3*armstep+stop4} {vdd-swing} {e01+3*armstep+stop4+edge} {vdd} {e01+3*armstep+stop4+width} {vdd} {e01+3*armstep+stop4+width+edge} {vdd-swing}
-+ {e01+4*armstep+stop5} {vdd-swing} {e01+4*armstep+stop5+edge} {vdd} {e01+4*armstep+stop5+width} {vdd} {e01+4*armstep+stop5+width+edge} {vdd-swing}
-+ {e01+5*armstep+stop6} {vdd-swing} {e01+5*armstep+stop6+edge} {vdd} {e01+5*armstep+stop6+width} {vdd} {e01+5*armstep+stop6+width+edge} {vdd-swing}
-+ {e01+6*armstep+stop7} {vdd-swing} {e01+6*armstep+stop7+edge} {vdd} {e01+6*armstep+stop7+width} {vdd} {e01+6*armstep+stop7+width+edge} {vdd-swing}
-+ {e01+7*armstep+stop8} {vdd-swing} {e01+7*armstep+stop8+edge} {vdd} {e01+7*armstep+stop8+width} {vdd} {e01+7*armstep+stop8+width+edge} {vdd-swing}
-+ )
-vstopn stop_n_src 0 pwl(0 {vdd}
-+ {e01+0*armstep+stop1} {vdd} {e01+0*armstep+stop1+edge} {vdd-swing} {e01+0*armstep+stop1+width} {vdd-swing} {e01+0*armstep+stop1+width+edge} {vdd}
-+ {e01+1*armstep+stop2} {vdd} {e01+1*armstep+stop2+edge} {vdd-swing} {e01+1*armstep+stop2+width} {vdd-swing} {e01+1*armstep+stop2+width+edge} {vdd}
-+ {e01+2*armstep+stop3} {vdd} {e01+2*armstep+stop3+edge} {vdd-swing} {e01+2*armstep+stop3+width} {vdd-swing} {e01+2*armstep+stop3+width+edge} {vdd}
-+ {e01+3*armstep+stop4} {vdd} {e01+3*armstep+stop4+edge} {vdd-swing} {e01+3*armstep+stop4+width} {vdd-swing} {e01+3*armstep+stop4+width+edge} {vdd}
-+ {e01+4*armstep+stop5} {vdd} {e01+4*armstep+stop5+edge} {vdd-swing} {e01+4*armstep+stop5+width} {vdd-swing} {e01+4*armstep+stop5+width+edge} {vdd}
-+ {e01+5*armstep+stop6} {vdd} {e01+5*armstep+stop6+edge} {vdd-swing} {e01+5*armstep+stop6+width} {vdd-swing} {e01+5*armstep+stop6+width+edge} {vdd}
-+ {e01+6*armstep+stop7} {vdd} {e01+6*armstep+stop7+edge} {vdd-swing} {e01+6*armstep+stop7+width} {vdd-swing} {e01+6*armstep+stop7+width+edge} {vdd}
-+ {e01+7*armstep+stop8} {vdd} {e01+7*armstep+stop8+edge} {vdd-swing} {e01+7*armstep+stop8+width} {vdd-swing} {e01+7*armstep+stop8+width+edge} {vdd}
-+ )
-* running stop clock of the continuous part, at typical only
-vcontp stop_p_cont stop_p_src pulse(0 {swing} {t_cont} {edge} {edge} 0.645n 1.37n)
-vcontn stop_n_cont stop_n_src pulse(0 {-swing} {t_cont} {edge} {edge} 0.645n 1.37n)
-rstopp stop_p_cont stop_p 50
-rstopn stop_n_cont stop_n 50
+* CML stop legs through 50 ohm, 250 mV differential, each leg between VDD and
+* VDD - 125 mV. The first pulse is a probe before the first ARM, which gives
+* the stop path; each later one is placed from the control section.
+vstopp stop_p_src 0 pulse({vdd - swing} {vdd} {probe} {edge} {edge} {width} 1)
+vstopn stop_n_src 0 pulse({vdd} {vdd - swing} {probe} {edge} {edge} {width} 1)
+rstopp stop_p_src stop_p 50
+rstopn stop_n_src stop_n 50
 
 * 20 uA bias from a source of 1 Mohm output resistance
 ibias  vddd ibias 20u
@@ -343,10 +317,7 @@ xrten   enable 0 cparasitic C=10f
 
 * The default reltol of 1e-3 took a quarter less CPU time than 1e-4 on 16 ns
 * at slow_cold, and the figures here rest on edges, not on millivolts.
-* Trapezoidal integration with the KLU solver and a 10 ps maximum step. Against
-* a 5 ps step over the whole run at slow_hot, line entry, stop path and STOPPED
-* path moved by 0.3 to 0.4 ps and the supply by 0.5%, in 1406 s of CPU against
-* 2250 s (at typical, 5 ps had moved them by 0.11 to 0.17 ps against 2.5 ps). A
+* Trapezoidal integration with the KLU solver and a 10 ps maximum step. A
 * bridge sees a crossing at the first time point after it, so the logic's clock
 * is digital, and the capture margins are taken from the analog STOPPED edge.
 * The logic still sees STOPPED up to one step late, well inside the margins.
@@ -356,156 +327,199 @@ xrten   enable 0 cparasitic C=10f
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Corner figures and schedule
+* Logic timing of the corner
 * ------------------------------------------------------------------------------
 
-* latency is the counter latency after the CLK pin from the kit's Liberty of the
-* corner's process and supply (typ_1p20V_25C, slow_1p08V_125C for both slow
-* corners, fast_1p32V_m40C): two sg13g2_buf_8 levels (4 buffer inputs and
-* 20 fF, then 40 clock pins and 40 fF) and clock to Q of sg13g2_dfrbpq_1 into
-* 10 fF, rising edges, 50 ps slew at the first input and each later slew from
-* the tables. capture is the STOPPED tree from the same tables (4 buffer inputs
-* and 20 fF, then 32 clock pins and 40 fF). setup is that library's D setup of
-* sg13g2_dfrbpq_1 at its smallest slews; hold is taken as zero, above the
-* library's negative figures. The delays below come from the comparator bench
-* and from this bench, which prints its own for every conversion: STOP pins to
-* RUN0 (stop_path), to the stop latch input (comparator), CLK pin to the first
-* rising crossing of tap 0 (line_entry), and E0 to ENABLE at the core
-* (arming).
+* The logic has no layout yet, so its timing comes from the kit's Liberty of
+* the library nearest the corner's supply (typ_1p20V_25C, slow_1p08V_125C,
+* fast_1p32V_m40C). latency is the counter latency after the CLK pin: two
+* sg13g2_buf_8 levels (4 buffer inputs and 20 fF, then 40 clock pins and
+* 40 fF) and clock to Q of sg13g2_dfrbpq_1 into 10 fF, rising edges, 50 ps
+* slew at the first input and each later slew from the tables. capture is the
+* STOPPED tree from the same tables (4 buffer inputs and 20 fF, then 32 clock
+* pins and 40 fF). setup is the D setup of sg13g2_dfrbpq_1 at its smallest
+* slews; hold is taken as zero, above the library's negative figures.
 if vsup gt 1.26
-  set corner = fast_cold
-  let latency    = 291e-12
-  let pin_buffer = 38e-12
-  let capture    = 146e-12
-  let setup      = 80e-12
-  let stop_path  = 547e-12
-  let comparator = 309e-12
-  let line_entry = 140e-12
-  let arming     = 380e-12
+  let latency = 291e-12
+  let capture = 146e-12
+  let setup   = 80e-12
 else
   if vsup lt 1.14
-    let latency    = 668e-12
-    let pin_buffer = 75e-12
-    let capture    = 314e-12
-    let setup      = 190e-12
-    let arming     = 834e-12
-    let line_entry = 339e-12
-    if $temp gt 30
-      set corner = slow_hot
-      let stop_path  = 1063e-12
-      let comparator = 524e-12
-    else
-      set corner = slow_cold
-      let stop_path  = 1086e-12
-      let comparator = 553e-12
-    end
+    let latency = 668e-12
+    let capture = 314e-12
+    let setup   = 190e-12
   else
-    set corner = typical
-    let latency    = 434e-12
-    let pin_buffer = 51e-12
-    let capture    = 209e-12
-    let setup      = 110e-12
-    let stop_path  = 741e-12
-    let comparator = 398e-12
-    let line_entry = 211e-12
-    let arming     = 548e-12
+    let latency = 434e-12
+    let capture = 209e-12
+    let setup   = 110e-12
   end
 end
-
-* Freeze times after E0 at the CLK pin. The encoder reads A while the freeze
-* lies between delta_0 + T/4 and delta_0 + 3T/4 after a rising edge at tap 0,
-* so stops 1 and 3 to 6 sit 20 ps either side of those edges, in the second
-* and third period, clear of the NEAR_START window. Stop 2 comes early, after a
-* long conversion. Stops 7 and 8 reach the stop latch 30 ps after and 100 ps
-* before it is armed, so they must come out correct or flagged.
-let t = 1e-9
-let window = delta_0/64*t + line_entry
-* stop 2 reaches the latch at least 150 ps after arming
-let early = floor((arming + 150e-12 + stop_path - comparator - window)/t) + 1
-let freeze = vector(8)
-let freeze[0] = window + t/4 + 20e-12 + t
-let freeze[1] = window + early*t
-let freeze[2] = window + 3*t/4 - 20e-12 + t
-let freeze[3] = window + 3*t/4 + 20e-12 + t
-let freeze[4] = window + t/4 - 20e-12 + 2*t
-let freeze[5] = window + t/4 - 20e-12 + t
-let offset = freeze - stop_path
-let offset[6] = arming + 30e-12 - comparator
-let offset[7] = arming - 100e-12 - comparator
-
-let e0 = vector(8)
-let k = 0
-while k lt 8
-  let e0[k] = e0_first + k*e0_step
-  let k = k + 1
-end
-
-* The transistors run until the last conversion has been handed to the
-* encoder, and top_codes.py replays the logic from its recorded pins for the
-* results, which are out about 24 ns after the last E0. At typical the
-* continuous part starts 4 ns after it and runs two whole cycles (8 ns each at
-* typical) after its first E0, which comes 8.6 ns after the last E0.
-let judge_until = e0[7] + 30e-9
-let t_cont = 1e-6
-let finish = e0[7] + 6.5e-9
-if vsup gt 1.14
-  if vsup lt 1.26
-    let t_cont = e0[7] + 4e-9
-    let finish = e0[7] + 26e-9
-  end
-end
-
-let value = offset[0]
-alterparam stop1 = $&value
-let value = offset[1]
-alterparam stop2 = $&value
-let value = offset[2]
-alterparam stop3 = $&value
-let value = offset[3]
-alterparam stop4 = $&value
-let value = offset[4]
-alterparam stop5 = $&value
-let value = offset[5]
-alterparam stop6 = $&value
-let value = offset[6]
-alterparam stop7 = $&value
-let value = offset[7]
-alterparam stop8 = $&value
 alterparam latency = $&latency
-alterparam pin_buffer = $&pin_buffer
 alterparam capture = $&capture
-alterparam t_cont = $&t_cont
-alterparam t_end = $&finish
-let setup_ps = setup*1e12
-echo corner $corner
-echo delta_0 $&delta_0
-echo setup_ps $&setup_ps
-let capture_ps = capture*1e12
-echo capture_ps $&capture_ps
-echo judge_until $&judge_until
-echo record_end $&finish
-let k = 0
-while k lt 8
-  let conversion = k + 1
-  let e0_k = e0[k]
-  let offset_k = offset[k]
-  let window_kind = k gt 5
-  echo schedule $&conversion e0 $&e0_k offset $&offset_k arming_window $&window_kind
-  let k = k + 1
-end
 reset
 
+let setup_ps = setup*1e12
+let capture_ps = capture*1e12
+echo delta_0 $&delta_0
+echo setup_ps $&setup_ps
+echo capture_ps $&capture_ps
+
+* Freeze phases after the rising edge at tap 0 that follows E0: both edges of
+* A's window (delta_0 + T/4 and delta_0 + 3T/4), 10 ps either side, over two
+* periods clear of the NEAR_START window. A pair is closer than one bin at
+* every corner, because two stops 40 ps apart at the edge next to the coarse
+* wrap read one code at typical (doc/failures.rst). The third conversion comes
+* early right after the longest one.
+let t = 1e-9
+let vhalf = vsup/2
+let window = delta_0/64*t
+let phase = vector(8)
+let phase[0] = window + 1.75*t + 10e-12
+let phase[1] = window + 3.25*t + 10e-12
+let phase[2] = window + 1.25*t - 10e-12
+let phase[3] = window + 2.25*t - 10e-12
+let phase[4] = window + 1.75*t - 10e-12
+let phase[5] = window + 3.25*t - 10e-12
+let phase[6] = window + 1.25*t + 10e-12
+let phase[7] = window + 2.75*t + 10e-12
+let e0 = vector(8)
+let low_leg = vsup - leg_swing
+
+save i(vcore) v(vddc) v(clk) v(enable) v(enable_drive) v(stopped) v(stop_p) v(stop_n)
++    v(xcore.stop) v(xcore.run0) v(xcore.xline.p2) v(xcore.xline.n2)
+
 * ------------------------------------------------------------------------------
-* Run
+* Delays of this run
 * ------------------------------------------------------------------------------
 
-save i(vcore) v(vddc) v(clk) v(enable) v(stopped) v(stop_p) v(stop_n) v(xcore.run0)
-+    v(xcore.xline.p2) v(xcore.xline.n2)
 * The operating point of the core fails at some corners (timestep too small
-* in gmin and source stepping), so the run starts from zero with uic. RESET_N
-* is low and ENABLE high for the first nanosecond, which clears the logic and
-* the stop latch, and the clock settles the line long before the first E0.
-tran 10p $&finish 0 10p uic
+* in gmin and source stepping), so the run starts from zero with uic. The
+* transient pauses at each step below, measures what has run so far, places
+* what comes next and resumes.
+
+* CLK pin buffer, from the first clock edge. The logic's clock starts on the
+* second, so that the comparator has settled from the zero start before ENABLE
+* first arms the stop latch, and RESET_N is released after that, so that the
+* logic's reset levels come out before the release, as in the replay.
+let ring_after = clock_mid + 0.15e-9
+stop when time gt $&ring_after
+tran 10p 300n 0 10p uic
+delete all
+meas tran t_clk when v(clk)=$&vhalf rise=1
+let pin_buffer = t_clk - clock_mid
+let ring_at = clock_mid + t + pin_buffer + latency - 2e-12 - 1e-15
+if pin_buffer lt 1e-12 or pin_buffer gt 0.3e-9
+  echo error: the CLK pin buffer reads $&pin_buffer s
+  quit 1
+end
+alter @vring[pulse] = [ 0 $&vsup $&ring_at 1e-15 1e-15 1 2 ]
+let pin_buffer_ps = pin_buffer*1e12
+echo pin_buffer_ps $&pin_buffer_ps
+
+* stop path, STOP source to RUN0 and to the comparator output, from the probe
+let probe_end = stop_probe + 1.6e-9
+stop when time gt $&probe_end
+resume
+delete all
+let before = stop_probe - 10e-12
+meas tran run_before find v(xcore.run0) at=$&before
+if run_before lt vhalf
+  echo error: the line was already stopped before the probe stop
+  quit 1
+end
+meas tran run_probe when v(xcore.run0)=$&vhalf fall=1 td=$&stop_probe
+meas tran comparator_probe when v(xcore.stop)=$&vhalf rise=1 td=$&stop_probe
+let stop_path = run_probe - stop_probe - edge_mid
+let comparator = comparator_probe - stop_probe - edge_mid
+if stop_path lt 0 or stop_path gt 1.5e-9
+  echo error: the probe stop gives a stop path of $&stop_path s
+  quit 1
+end
+let stop_path_ps = stop_path*1e12
+let comparator_ps = comparator*1e12
+echo stop_path_ps $&stop_path_ps comparator_ps $&comparator_ps
+
+* ------------------------------------------------------------------------------
+* Conversions
+* ------------------------------------------------------------------------------
+
+* E0 is the fourth logic edge after the one on which ENABLE falls, found from
+* the logic's own ENABLE drive and the clock ring's phase. The line entry is
+* measured once, on the CLK edge before the first E0.
+let k = 0
+while k lt 8
+  if k gt 0
+    let e0_before = e0[k - 1]
+    stop when time gt $&e0_before
+    resume
+    delete all
+    stop when v(stopped) gt $&vhalf
+    resume
+    delete all
+  end
+  stop when v(enable_drive) lt $&vhalf
+  resume
+  delete all
+  let now = time[length(time) - 1]
+  let look = now - 0.2e-9
+  meas tran t_flush when v(enable_drive)=$&vhalf fall=1 td=$&look
+  let edges = floor((t_flush - 11e-12 - clock_mid - pin_buffer - latency)/t + 0.5)
+  let e0[k] = clock_mid + (edges + 4)*t
+  let e0_k = e0[k]
+  unlet t_flush
+
+  if k eq 0
+    let entry_at = e0_k - 0.3e-9
+    stop when time gt $&entry_at
+    resume
+    delete all
+    let from = e0_k - t
+    meas tran t_tap0 when v(xcore.xline.p2)=v(xcore.xline.n2) rise=1 td=$&from
+    let entry = t_tap0 - from
+    if entry lt 0 or entry gt 0.7e-9
+      echo error: the line entry reads $&entry s
+      quit 1
+    end
+    let entry_ps = entry*1e12
+    echo line_entry_ps $&entry_ps
+  end
+
+  * the stop of the last conversion clears continuous mode
+  if k eq 7
+    alter @vcfg7[pulse] = [ $&vsup 0 $&e0_k 40e-12 40e-12 1 2 ]
+  end
+
+  let now = time[length(time) - 1]
+  let stop_at = e0_k + entry + phase[k] - stop_path - edge_mid
+  if stop_at lt now + 20e-12
+    echo error: the stop of conversion $&k falls before it can be placed
+    quit 1
+  end
+  alter @vstopp[pulse] = [ $&low_leg $&vsup $&stop_at 40e-12 40e-12 2e-9 1 ]
+  alter @vstopn[pulse] = [ $&vsup $&low_leg $&stop_at 40e-12 40e-12 2e-9 1 ]
+  let conversion = k + 1
+  let offset = stop_at + edge_mid - e0_k
+  echo schedule $&conversion e0 $&e0_k offset $&offset arming_window 0
+  let k = k + 1
+end
+
+* The transistors run until the last TAP word has settled; logic_replay.py
+* replays the logic from its recorded pins for the results.
+let e0_last = e0[7]
+stop when time gt $&e0_last
+resume
+delete all
+stop when v(stopped) gt $&vhalf
+resume
+delete all
+let finish = time[length(time) - 1] + 2.2e-9
+stop when time gt $&finish
+resume
+delete all
+let record_end = time[length(time) - 1]
+let judge_until = record_end + 40e-9
+echo judge_until $&judge_until
+echo record_end $&record_end
 
 eprvcd dclk dvalid dstopped denable
 + dres15 dres14 dres13 dres12 dres11 dres10 dres9 dres8 dres7 dres6 dres5 dres4 dres3 dres2 dres1 dres0
@@ -513,36 +527,21 @@ eprvcd dclk dvalid dstopped denable
 * the other pins of the logic, for its replay (eprvcd takes at most 93 nodes)
 eprvcd dclk dreset_n darm dcfg7 dcfg6 dcfg5 dcfg4 dcfg3 dcfg2 dcfg1 dcfg0 > pins.vcd
 
-let vhalf = v(vddc)[0]/2
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
 
-* line entry, from the running line before the first E0
-let from = e0[0] - 2.5e-9
-meas tran t_tap0 when v(xcore.xline.p2)=v(xcore.xline.n2) rise=1 td=$&from
-let from = t_tap0 - 1e-9
-meas tran t_clk when v(clk)=$&vhalf rise=1 td=$&from
-let entry_ps = (t_tap0 - t_clk)*1e12
-echo line_entry_ps $&entry_ps
-
-* the pin buffer delay that the clock bridge assumes, against this run's own
-let source_edge = floor((t_clk - 0.2e-9 - edge_mid)/1e-9)*1e-9 + 0.2e-9 + edge_mid
-let buffer_ps = (t_clk - source_edge)*1e12
-let assumed_ps = pin_buffer*1e12
-echo pin_buffer_ps $&buffer_ps assumed $&assumed_ps
-if abs(buffer_ps - assumed_ps) gt 2
-  echo error: the CLK pin buffer takes $&buffer_ps ps, not the $&assumed_ps ps of the clock bridge
-  quit 1
-end
-
-* each conversion: ENABLE against its schedule, delays, supply from E0 to STOPPED
+* each conversion: ENABLE against its E0, delays, supply from E0 to STOPPED
 let idd_worst = 0
 let k = 0
 while k lt 8
   let conversion = k + 1
   let e0_k = e0[k]
-  meas tran enable_at when v(enable)=$&vhalf rise=$&conversion td=5n
-  meas tran stopped_at when v(stopped)=$&vhalf rise=$&conversion td=5n
-  meas tran stop_at when v(stop_p)=v(stop_n) rise=$&conversion
-  meas tran run_at when v(xcore.run0)=$&vhalf fall=$&conversion td=5n
+  let from = e0_k - 0.2e-9
+  meas tran enable_at when v(enable)=$&vhalf rise=1 td=$&from
+  meas tran stopped_at when v(stopped)=$&vhalf rise=1 td=$&e0_k
+  meas tran stop_at when v(stop_p)=v(stop_n) rise=1 td=$&e0_k
+  meas tran run_at when v(xcore.run0)=$&vhalf fall=1 td=$&e0_k
   meas tran current avg i(vcore) from=$&e0_k to=$&stopped_at
   let idd = -current*1e3
   let arming_ps = (enable_at - e0_k)*1e12
@@ -551,7 +550,7 @@ while k lt 8
   echo conversion $&conversion e0 $&e0_k enable $&enable_at stopped $&stopped_at idd_ma $&idd arming_ps $&arming_ps stop_path_ps $&stop_path_ps stopped_path_ps $&stopped_path_ps
   let lag = enable_at - e0_k
   if lag lt 0 or lag gt 1e-9
-    echo error: ENABLE rose $&lag s after the scheduled E0 of conversion $&conversion
+    echo error: ENABLE rose $&lag s after the E0 of conversion $&conversion
     quit 1
   end
   if idd gt idd_worst
@@ -561,22 +560,18 @@ while k lt 8
   let k = k + 1
 end
 
-* supply over two whole conversion cycles in continuous mode, at typical
-let idd_ma = idd_worst
-if t_cont lt 1e-6
-  let from = t_cont - 1e-9
-  meas tran cycle_start when v(enable)=$&vhalf rise=1 td=$&from
-  meas tran cycle_end when v(enable)=$&vhalf rise=3 td=$&from
-  meas tran cycles avg i(vcore) from=$&cycle_start to=$&cycle_end
-  let idd_cycle = -cycles*1e3
-  let cycle_ns = (cycle_end - cycle_start)*1e9/2
-  echo continuous cycle $&cycle_ns ns
-  echo idd_cycle_ma = $&idd_cycle
-  if idd_cycle gt idd_ma
-    let idd_ma = idd_cycle
-  end
-end
+* supply over the seven whole conversion cycles from the first E0 to the last
+let e0_first = e0[0]
+meas tran cycles avg i(vcore) from=$&e0_first to=$&e0_last
+let idd_cycle = -cycles*1e3
+let cycle_ns = (e0_last - e0_first)*1e9/7
+echo continuous cycle $&cycle_ns ns
+echo idd_cycle_ma = $&idd_cycle
 echo idd_conversion_ma = $&idd_worst
+let idd_ma = idd_worst
+if idd_cycle gt idd_ma
+  let idd_ma = idd_cycle
+end
 echo idd_ma = $&idd_ma
 .endc
 

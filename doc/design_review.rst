@@ -34,14 +34,15 @@ fails in some use) or minor.
      - The cross-coupled pair is powered only after the stop, by its own header and footer, and regenerates
        from a point where its devices have overdrive: RUN-gated pull-ups hold the balance point near 0.7 V,
        where the NMOS pair conducts at slow_cold (``doc/failures.rst``, section 1).
-     - ``cell`` bench (make cell), ``latch`` bench (latch_resolve), ``line`` bench (mean_bin, line_span)
+     - single-cell study bench, run outside the project and not committed (pending ``cell_bench``);
+       ``latch`` bench (latch_resolve), ``line`` bench (mean_bin, line_span)
    * - 2
      - Counters at 1 GHz miss setup at the slow Liberty corner with a 5% derate: B as a falling-edge copy of A
        needs 0.58 ns in a 0.50 ns half period, and a binary A needs 1.16 ns through its carry.
      - blocking
      - B is a counter of its own on the falling edge. A and B are Gray counters with one gate level between
        flip-flops.
-     - OpenROAD flow rows, not built yet (pending)
+     - OpenROAD flow rows, pending: the flow (``flow/``, ``make flow``) does not reach a routed layout yet
    * - 3
      - The choice between A and B ignored the latency from the clock edge at tap 0 to the counter change. A
        stop at line phase 0.30 at slow_hot trusts A before it has counted (1 ns low), and a binary count caught
@@ -76,7 +77,7 @@ fails in some use) or minor.
      - serious
      - ENABLE stays low from the clear until E0, and CONFIG moves ENABLE to the falling edge before E0.
        NEAR_START is judged by phase.
-     - logic tests; logic bench with locked and off-frequency stop clocks, not built yet (pending)
+     - logic tests; ``logic`` bench with locked and 0.1% off-frequency stop clocks (``logic_bench``)
    * - 8
      - The CPU time was not met: a 100 ns whole-circuit run takes 20 to 33 minutes, and the whole check 50 to
        60 minutes on 8 cores.
@@ -243,7 +244,8 @@ does, and the bench or run that covers it.
        the freeze of such a stop passes at the slow corners (about 1.04 T after E0), so it now reaches 9T/8
        after E0, whatever delta_0. The latch does not report the stop itself, as the plan asks; the flag is
        judged from the phase.
-     - ``tree`` bench (arming_ps); ``top`` bench stops 7 and 8, 30 ps after and 100 ps before arming
+     - ``tree`` bench (arming_ps); ``arming`` bench, stops from 1 ns before to 0.3 ns after arming at every
+       corner (project row ``arming_cases``)
    * - S10
      - STOPPED had a 274 ps edge and HOLD a 558 ps edge, and the line spanned longer than the flush.
      - serious
@@ -282,3 +284,145 @@ does, and the bench or run that covers it.
        of the drawn cell (LVS), the stop comparator's first-stage loads drawn too wide (``precision``, through
        the walk in the model), and the encoder's B count without its correction (``logic_bench``).
      - ``[[fault]]`` entries of both configurations
+
+5. Review of the second cut and of the third plan
+=================================================
+
+The second cut was reviewed by reading its netlists, benches, model code and documents, by a DC and transient
+study of the kit's lv devices and of the chosen sampler with held inputs, by the flow's synthesis, global
+routing and static timing, and by trying the project from a fresh clone (C1 to C13). The plan revised after it
+was read once more with small decks on the kit's lv models and with the slow Liberty (D1 to D5). The table
+below gives each case in the project's words, its severity, what the design now does, and what covers it. Rows
+whose work belongs to a later part of the plan say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The sampler's second stage regenerates near 0.5 V at slow_cold, where the threshold sum is about
+       0.98 V, so its time constant is 70 to 175 ps whatever its size, and 1 mV held at its inputs takes
+       988 ps with 1 fF on each output.
+     - blocking
+     - Not fixed yet. The cell gets a regenerating stage on small nodes of its own, an NMOS pair whose loads
+       hold about 0.75 V, powered for a bounded time after RUN and restored by cross-coupled inverters. That
+       is the next part of the plan; latch_resolve stays pending.
+     - ``latch`` bench with the held tap (latch_resolve at slow_cold, project row at slow_hot)
+   * - C2
+     - The drawn cell is a column 50.5 um tall whose Metal2 runs put 5.4 fF on each tap node and 10.1 fF on
+       each sampler output, so the bin moved from 49.3 ps to 51.4 ps and the slice's resolve grew.
+     - serious
+     - Not fixed yet: the compact cell with at most 2 fF of wire on each tap and regenerating node is drawn
+       with the new stage. mean_bin and line_drawn_bin stay pending.
+     - ``line``, ``line_alone``; the extraction's node capacitances (next part)
+   * - C3
+     - The latch bench's 1 mV was a stop-time offset of about 26 fs, below the spread of the transient
+       between runs, and it timed only at slow_cold.
+     - serious
+     - The slice's input is held at DC through a real source impedance, bisected to the cell's own balance,
+       and held 1 mV either side of it; the held difference and the offset at the RUN edge are printed, at
+       slow_cold and slow_hot.
+     - ``latch`` bench
+   * - C4
+     - With shared segment rails the edge keeps crossing taps for more than 100 ps after RUN.
+     - minor
+     - Recorded. The line bench prints the edge's travel after RUN in taps, so the model's aperture can be
+       checked against it; the new stage must not rely on it.
+     - ``line`` bench (travel_taps)
+   * - C5
+     - The function rows judged six of eight conversions over 1.23 periods, and the stops were placed from
+       per-corner delays typed into the deck.
+     - serious
+     - Eight judged conversions in continuous mode, 10 ps either side of A's window edges over two periods.
+       The transient pauses to measure the CLK pin buffer, the stop path (a probe stop before the first ARM)
+       and the line entry, and places each stop while it runs. The arming cases moved to their own bench.
+     - ``top`` bench (function_typical, function_corners, function_linearity); ``arming`` bench
+   * - C6
+     - CI took 57.4 minutes on 8 cores and 335 CPU-minutes, about 170 minutes on two cores.
+     - serious
+     - The whole-circuit bench runs only its eight conversions and ends at the last TAP word, the model bench
+       freezes the line alone for its sweep, the latch bench holds its input at DC, and steps were chosen by
+       measurement (``doc/failures.rst``, section 10).
+     - the timed CI run and the README's CPU table
+   * - C7
+     - The model bench's measurement code had no tests.
+     - serious
+     - Tests with known answers, both orders where a worst is picked, and garbled inputs that fail.
+     - ``tests/test_model_blocks.py`` and the other model tests
+   * - C8
+     - The precision figure left out stop-tree jitter, the comparator's later stages, sampler offset and
+       decision noise, and taps unresolved at the hold time.
+     - serious
+     - Each term is in the model from a block run or stands in ``signoff/pending`` with its estimate.
+     - ``model`` and ``noise`` benches, pending list
+   * - C9
+     - Benches loaded blocks with the old cell: the comparator bench's RUN_B and HOLD loads, the start bench's
+       4 fF stand-in, STOPPED's flip-flop on its D pin.
+     - minor
+     - The comparator bench carries today's RUN, RUN_B and HOLD loads, the start bench drives the extracted
+       head of the line, and STOPPED's flip-flop load sits on its clock pin.
+     - ``comparator``, ``start``, ``line``, ``latch`` and ``mismatch`` benches
+   * - C10
+     - ``make demo`` ran 37 minutes and exited 2, and ``make test`` needed packages that only ``.ci/run``
+       installed. The README claimed bins of 50 ps while its table marked the bin missed.
+     - serious
+     - ``make demo`` reads the run folder's own logs and prints each conversion with its fixed offset, each
+       row against its limit and the run folder. ``make test`` installs ``requirements.txt``. The README
+       opens with what is met and what is not.
+     - ``make demo`` and ``make test`` from a fresh clone
+   * - C11
+     - The logic cannot close timing at 1 GHz (32-bit arithmetic in the encoder, enable multiplexers on one-
+       cycle paths, a reset chain of five buffers), and detailed routing ends with 1,318 violations.
+     - blocking
+     - Not fixed yet: the logic is rebuilt in two clock domains with a new encoder in the next part of the
+       plan. The flow rows stay pending.
+     - flow rows (pending)
+   * - C12
+     - NEAR_START flags by a fixed window of 9T/8 after E0, so correct stops up to about 600 ps after arming
+       at fast_cold are flagged.
+     - minor
+     - Not fixed yet (logic rebuild). The arming bench counts stops flagged after arming apart
+       (flagged_after_arming) and shows them at every corner.
+     - ``arming`` bench
+   * - C13
+     - The datasheet named no run for its flow figures and credited figures to commits never run.
+     - minor
+     - Every figure in the README names the committed run that made it. The datasheet is brought to one run
+       with the logic rebuild.
+     - reading
+   * - D1
+     - The regenerating stage's budget left its loads out of the loop: with 2 fF on each node the time
+       constant is 25.8 ps, and a whole stage took 287 to 327 ps to split its nodes.
+     - blocking
+     - Carried by the next part of the plan (the input integrates on the regenerating nodes before the pair is
+       powered, 1 mV within 250 ps on the single-cell bench first).
+     - single-cell bench, then the ``latch`` bench
+   * - D2
+     - The bin target rested on 0.5 ps per fF of tap load, while a schematic chain gave about 3.0 ps per fF.
+     - blocking
+     - Carried by the next part of the plan (the extracted slope measured first).
+     - ``line_alone`` and ``line`` at slow_hot
+   * - D3
+     - A latch bench that holds the tap nodes with an ideal source about the line's balance reads about
+       100 ps short and hides the stage's kickback.
+     - serious
+     - The slice's input is held through a real source impedance and its DC level bisected to the cell's own
+       balance; the tap floats after RUN as in the line.
+     - ``latch`` bench
+   * - D4
+     - Eight judged conversions plus the arming cases take about 90 ns a corner, and the bench list could not
+       fit 160 CPU-minutes.
+     - serious
+     - Only the eight judged conversions in the whole-circuit runs, back to back in continuous mode, and the
+       arming cases in a short deck of the stop path and the logic.
+     - the timed CI run and the README's CPU table
+   * - D5
+     - The TAP register cannot load at 1 GHz at the slow corner through a 72-wide enable.
+     - serious
+     - Carried by the logic rebuild (TAP loaded in the CLK/4 domain or clock-gated in groups of eight).
+     - flow rows (pending)

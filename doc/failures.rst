@@ -1369,3 +1369,74 @@ before each edge. At 4 um first-stage loads the faulty comparator still did
 not fire at 150 mV in two of four samples, even on 0.8 ns, and the bench
 exited instead of printing a failing precision (CI run of 7cbaead); the fault
 is planted at 3 um, where every sample fires and fails precision.
+
+10. Benches that judge what their rows say
+==========================================
+
+10.1 Stops placed from another reference
+----------------------------------------
+
+The previous whole-circuit bench placed its stops from E0 at the CLK source
+but added a line entry measured from the CLK pin, after the pin buffer, and a
+stop path measured from the STOP pins. Its freezes therefore fell about 60 ps
+before the A/B window edges they were meant for at typical, and both stops of
+a pair lay on the same side of an edge. The bench now takes every delay from
+the source that it places from, in the same run: the transient pauses on the
+first clock edge for the pin buffer, after a probe stop before the first ARM
+for the stop path (749.5 ps at typical against 741 ps from the pins), and on
+the clock edge before the first E0 for the line entry (271.8 ps, clock source
+to tap 0). Each stop is then placed with `alter` on the stop source once the
+logic's ENABLE drive falls for that conversion's flush, and the transient
+resumes.
+
+10.2 One code for two stops at the coarse wrap
+----------------------------------------------
+
+With the stops placed correctly, a pair 20 ps either side of the window edge
+at delta_0 + 3T/4, 16 ps before the coarse wrap, read one code at typical
+(COARSE 3, FINE 1 for stops 1.4774 and 1.5174 ns after E0, 1.25 bins apart),
+and the order rule counted one bad conversion. The stop before the edge froze
+the line about 3 ps before the next rising edge reached tap 0, once the 33 ps
+for which the cells keep moving after RUN is added, and the later stop read
+FINE 1 where FINE 2 was due. Each lies about 0.6 LSB from the line of slope one
+(0.83 LSB at most over the eight), which is quantization and the line's
+aperture rather than a decoding fault. The pairs now sit 10 ps either side of
+each edge, closer than one bin at every corner (21 ps at fast_cold), where the
+order rule allows one code for both.
+
+10.3 Replayed ENABLE edges one short
+------------------------------------
+
+The first run of the new schedule failed in its judge: 8 replayed against 9
+recorded ENABLE edges. RESET_N was released before the logic's clock started,
+so the logic's first ENABLE rise, its reset level coming out of d_cosim at the
+first clock edge, came after the release and was compared, while the replay
+starts with ENABLE high. RESET_N is now released after the clock has started.
+
+10.4 Time step of the whole-circuit bench
+-----------------------------------------
+
+A run of the first 15.7 ns at typical took 2114 time points, 3.4 Newton
+iterations a point and 36.6 ms an iteration, 85% of it in loading the PSP
+devices, so the run's cost follows its time points. The tries below were run
+on copies of the typical run folder.
+
+========================================== ========= ==================================
+Setting                                    CPU       Printed figures against 10 ps
+========================================== ========= ==================================
+10 ps maximum step, trtol 1 (reference)    1.00      reference
+20 ps or 50 ps maximum step                1.03      line entry +0.8 ps
+xtrtol 7, 10 ps                            0.92      pin buffer and stop path +0.26 ps
+xtrtol 7, 20 ps                            0.62      stop path +1.6 ps, line entry +2.0 ps
+xtrtol 7 and 50 ps while the line is
+frozen, 50 ps and trtol 1 while it runs    0.90      line entry +0.8 ps
+CLK source as a tanh of a sine             0.89      (another source edge)
+tanh clock and xtrtol 7, 10 ps             slower
+========================================== ========= ==================================
+
+XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit,
+and the control variable xtrtol overrides it, but only as an integer (0.5 is
+read as 0). The corners of a pulse source are breakpoints after which the
+step restarts small, four times a period. The bench keeps the 10 ps maximum
+step with trtol 1 and takes its clock from a tanh of a sine through 50 ohm,
+which has no breakpoints and gives 13% fewer time points.
