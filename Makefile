@@ -42,10 +42,15 @@ demo: build
 
 # The configurations run side by side, so that the drawn line's checks overlap the
 # long benches of the models configuration; each log is printed once both end.
+# The drawn line's configuration takes one core, so that the whole-circuit runs,
+# which set the length of the run, keep a core each.
+export SIGNOFF_CORES_tdc_line := 1
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; } & \
+	  cores_of=SIGNOFF_CORES_$$name; cores=$${!cores_of:-}; \
+	  { signoff run $$config $${cores:+-j $$cores} > build/signoff-$$name.log 2>&1; \
+	    echo $$? > build/signoff-$$name.status; } & \
 	done; \
 	wait; \
 	status=0; \

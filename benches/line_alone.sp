@@ -13,9 +13,11 @@ LUZEM drawn delay line alone
 vdd    vdd    0 {vdd}
 vline  vline  0 {vdd}
 
-* complementary clock sources through 50 ohm into kit inverters
-vclkp  srcp   0 pulse({vdd} 0 0.1n 40p 40p {period/2 - 40p} {period})
-vclkn  srcn   0 pulse(0 {vdd} 0.1n 40p 40p {period/2 - 40p} {period})
+* Complementary clock sources through 50 ohm into kit inverters. Each source is
+* a tanh of a sine, edges of about 40 ps, since the corners of a pulse source
+* are breakpoints that restart the time step.
+bclkp  srcp   0 v = {vdd/2} - {vdd/2}*tanh(6*sin(2*pi*(time - 0.12e-9)/{period}))
+bclkn  srcn   0 v = {vdd/2} + {vdd/2}*tanh(6*sin(2*pi*(time - 0.12e-9)/{period}))
 rclkp  srcp   inp 50
 rclkn  srcn   inn 50
 xclkp  clk_p  inp vdd 0 sg13g2_inv_4
@@ -130,12 +132,13 @@ xrt70  tap70  0 cparasitic C=4.5f
 xrt71  tap71  0 cparasitic C=4.5f
 
 * reltol 1e-3 as on the schematic line bench.
-* Trapezoidal integration with the KLU solver and a 5 ps maximum step, chosen
-* by measurement on the extracted line at typical (8 ns run): against a 1 ps
-* gear run (bin 31.952 ps), 5 ps moves the bin by 0.033 ps in 188 s of CPU and
-* 2.5 ps by 0.004 ps in 359 s; at slow_hot 5 ps gave 51.417 ps against 51.40 ps
-* at 2.5 ps. The span moves by 2.4 ps at 5 ps, so this bench prints the bin
-* alone; the span row is the line bench's, at 2.5 ps.
+* Trapezoidal integration with the KLU solver and a 10 ps maximum step, chosen
+* by measurement on the extracted line: at typical (8 ns run), against a 1 ps
+* gear run (bin 31.952 ps), 5 ps moved the bin by 0.033 ps and 2.5 ps by
+* 0.004 ps; at slow_hot 10 ps with the tanh clock gives 51.487 ps against
+* 51.417 ps at 5 ps with a pulse clock, in 97 s of CPU against 165 s. The span
+* moves by 2.4 ps at 5 ps, so this bench prints the bin alone; the span row is
+* the line bench's, at 2.5 ps.
 .option reltol=1e-3 method=trap klu
 
 .control
@@ -155,7 +158,7 @@ end
 if vsup gt 1.26
   let t_end = 4.6e-9
 end
-tran 1p $&t_end 0 5p uic
+tran 1p $&t_end 0 10p uic
 
 * the same clock edge from tap 0 to tap 71, followed in steps of eight taps,
 * each shorter than one period
