@@ -7,6 +7,11 @@ LUZEM delay line bench
 .param period = 1n
 .csparam vsup = {vdd}
 
+* The stop comes once the measured edges have left tap 71 (by 6.2 ns at
+* slow_hot, 4.5 ns at typical and 4.3 ns at fast_cold in the CI run of 61147a1).
+.param tstop = {vdd > 1.26 ? 4.6n : vdd > 1.14 ? 5n : 6.5n}
+.csparam tstop = {tstop}
+
 * ------------------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------------------
@@ -20,19 +25,20 @@ xbuf   clk    clk_in vdd 0 sg13g2_buf_8
 xconv  clk    clk_p clk_n vdd 0 start_converter
 
 * ------------------------------------------------------------------------------
-* Stop tree held idle
+* Stop path
 * ------------------------------------------------------------------------------
 
-* ENABLE low keeps the stop latch clear, so every RUN leaf stays high.
-venb   enb_src 0 0
+* ENABLE low clears the stop latch at the start. One stop at the end of the run
+* freezes the line, to show how far the edges move after RUN.
+venb   enb_src 0 pwl(0 0 1n 0 1.04n {vdd})
 renb   enb_src enb_in 50
 xenb   enable enb_in vdd 0 sg13g2_buf_1
-vstp   stp_src 0 0
+vstp   stp_src 0 pwl(0 0 {tstop} 0 {tstop + 40p} {vdd})
 rstp   stp_src stp_in 50
 xstp   stop   stp_in vdd 0 sg13g2_buf_1
 xtree  stop enable run8 run7 run6 run5 run4 run3 run2 run1 run0 run_b8 run_b7 run_b6 run_b5
 +      run_b4 run_b3 run_b2 run_b1 run_b0 hold stopped vdd 0 stop_tree
-xflst  stq stqn 0 stopped vdd vdd 0 sg13g2_dfrbp_1
+xflst  stq stqn stopped 0 vdd vdd 0 sg13g2_dfrbp_1
 
 * ------------------------------------------------------------------------------
 * Line
@@ -139,21 +145,19 @@ xrt71  tap71  0 cparasitic C=4.5f
 
 .control
 set num_threads=1
-save v(xline.p2) v(xline.p10) v(xline.p18) v(xline.p26) v(xline.p34) v(xline.p42) v(xline.p50) v(xline.p58) v(xline.p66) v(xline.n73) i(vline)
+save i(vline) v(run0) v(run1) v(run2) v(run3) v(run4) v(run5) v(run6) v(run7) v(run8)
+save v(xline.p2) v(xline.n2) v(xline.p3) v(xline.n3) v(xline.p4) v(xline.n4) v(xline.p5) v(xline.n5) v(xline.p6) v(xline.n6) v(xline.p7) v(xline.n7) v(xline.p8) v(xline.n8) v(xline.p9) v(xline.n9) v(xline.p10) v(xline.n10) v(xline.p11) v(xline.n11) v(xline.p12) v(xline.n12) v(xline.p13) v(xline.n13)
+save v(xline.p14) v(xline.n14) v(xline.p15) v(xline.n15) v(xline.p16) v(xline.n16) v(xline.p17) v(xline.n17) v(xline.p18) v(xline.n18) v(xline.p19) v(xline.n19) v(xline.p20) v(xline.n20) v(xline.p21) v(xline.n21) v(xline.p22) v(xline.n22) v(xline.p23) v(xline.n23) v(xline.p24) v(xline.n24) v(xline.p25) v(xline.n25)
+save v(xline.p26) v(xline.n26) v(xline.p27) v(xline.n27) v(xline.p28) v(xline.n28) v(xline.p29) v(xline.n29) v(xline.p30) v(xline.n30) v(xline.p31) v(xline.n31) v(xline.p32) v(xline.n32) v(xline.p33) v(xline.n33) v(xline.p34) v(xline.n34) v(xline.p35) v(xline.n35) v(xline.p36) v(xline.n36) v(xline.p37) v(xline.n37)
+save v(xline.p38) v(xline.n38) v(xline.p39) v(xline.n39) v(xline.p40) v(xline.n40) v(xline.p41) v(xline.n41) v(xline.p42) v(xline.n42) v(xline.p43) v(xline.n43) v(xline.p44) v(xline.n44) v(xline.p45) v(xline.n45) v(xline.p46) v(xline.n46) v(xline.p47) v(xline.n47) v(xline.p48) v(xline.n48) v(xline.p49) v(xline.n49)
+save v(xline.p50) v(xline.n50) v(xline.p51) v(xline.n51) v(xline.p52) v(xline.n52) v(xline.p53) v(xline.n53) v(xline.p54) v(xline.n54) v(xline.p55) v(xline.n55) v(xline.p56) v(xline.n56) v(xline.p57) v(xline.n57) v(xline.p58) v(xline.n58) v(xline.p59) v(xline.n59) v(xline.p60) v(xline.n60) v(xline.p61) v(xline.n61)
+save v(xline.p62) v(xline.n62) v(xline.p63) v(xline.n63) v(xline.p64) v(xline.n64) v(xline.p65) v(xline.n65) v(xline.p66) v(xline.n66) v(xline.p67) v(xline.n67) v(xline.p68) v(xline.n68) v(xline.p69) v(xline.n69) v(xline.p70) v(xline.n70) v(xline.p71) v(xline.n71) v(xline.p72) v(xline.n72) v(xline.p73) v(xline.n73)
 let vh = vsup / 2
 * The operating point of the line with its samplers fails at some corners and
 * samples (timestep too small in gmin and source stepping), so the run starts
 * from zero with uic. The clock and ENABLE low settle every node within the
 * first nanosecond, before anything is measured.
-* The run ends once the measured edges have left tap 71 (by 6.2 ns at slow_hot,
-* 4.5 ns at typical and 4.3 ns at fast_cold in the CI run of 61147a1).
-let t_end = 6.5e-9
-if vsup gt 1.14
-  let t_end = 5e-9
-end
-if vsup gt 1.26
-  let t_end = 4.6e-9
-end
+let t_end = tstop + 1.2e-9
 tran 1p $&t_end 0 2.5p uic
 
 * ------------------------------------------------------------------------------
@@ -195,11 +199,57 @@ let bin_tail = (t_rise71 - t_rise64 + t_fall71 - t_fall64) / 14 * 1e12
 meas tran i_line avg i(vline) from=3n to=4n
 let line_ma = -i_line * 1e3
 
+* ------------------------------------------------------------------------------
+* Edge travel after RUN
+* ------------------------------------------------------------------------------
+
+* A cell whose differential changes sign between RUN at its own leaf and the
+* end of the run was crossed by an edge after the stop. The longest unbroken
+* group of such cells is the travel of one edge, in taps (cell k + 2 is tap k).
+meas tran t_run0 when v(run0)=$&vh fall=1 td=$&tstop
+meas tran t_run1 when v(run1)=$&vh fall=1 td=$&tstop
+meas tran t_run2 when v(run2)=$&vh fall=1 td=$&tstop
+meas tran t_run3 when v(run3)=$&vh fall=1 td=$&tstop
+meas tran t_run4 when v(run4)=$&vh fall=1 td=$&tstop
+meas tran t_run5 when v(run5)=$&vh fall=1 td=$&tstop
+meas tran t_run6 when v(run6)=$&vh fall=1 td=$&tstop
+meas tran t_run7 when v(run7)=$&vh fall=1 td=$&tstop
+meas tran t_run8 when v(run8)=$&vh fall=1 td=$&tstop
+let last = length(time) - 1
+let travel = 0
+let group = 0
+let k = 2
+while k le 73
+  set cell = "$&k"
+  if k lt 27
+    let leaf = floor(k / 9)
+  else
+    let leaf = 3 + floor((k - 27) / 8)
+  end
+  set leaf = "$&leaf"
+  let t_at = t_run$leaf
+  meas tran p_run find v(xline.p$cell) at=$&t_at
+  meas tran n_run find v(xline.n$cell) at=$&t_at
+  let before = p_run - n_run
+  let after = v(xline.p$cell)[last] - v(xline.n$cell)[last]
+  if before * after lt 0
+    let group = group + 1
+    if group gt travel
+      let travel = group
+    end
+  else
+    let group = 0
+  end
+  unlet p_run n_run
+  let k = k + 1
+end
+
 echo "span_ns = $&span_ns"
 echo "bin_ps = $&bin_ps"
 echo "edge_skew_ps = $&skew"
 echo "bin_head_ps = $&bin_head"
 echo "bin_tail_ps = $&bin_tail"
 echo "line_current_ma = $&line_ma"
+echo "travel_taps = $&travel"
 .endc
 .end

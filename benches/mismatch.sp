@@ -36,7 +36,7 @@ renb   enb_src enb_in 50
 xenb   enable enb_in vdd 0 sg13g2_buf_8
 xtree  stop enable run8 run7 run6 run5 run4 run3 run2 run1 run0 run_b8 run_b7 run_b6 run_b5 run_b4
 +      run_b3 run_b2 run_b1 run_b0 hold stopped vdd 0 stop_tree
-xflst  stq stqn 0 stopped vdd vdd 0 sg13g2_dfrbp_1
+xflst  stq stqn stopped 0 vdd vdd 0 sg13g2_dfrbp_1
 xrst   stopped 0 cparasitic C=10f
 
 * ------------------------------------------------------------------------------
