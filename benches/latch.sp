@@ -96,7 +96,8 @@ let vh        = vsup / 2
 let v_hi      = 0.9 * vsup
 let v_lo      = 0.1 * vsup
 let t_settle  = 60e-9
-let t_held    = 63e-9
+let t_decide  = 63e-9
+let t_held    = 64e-9
 let bracket   = 60e-3
 let worst     = 0
 let pa        = 0
@@ -273,7 +274,7 @@ foreach cell 2
 * A positive differential raises CLK_P and lowers CLK_N, which raises OUT_P
 * against OUT_N. The differential is taken 100 ps before RUN at the cell
 * crosses half the supply. The decision is read from the restored outputs at
-* the end of the run, 2.4 ns after RUN. Read 370 ps after RUN, with the outputs
+* the end of the run, 2.3 ns after RUN. Read 370 ps after RUN, with the outputs
 * 0.2 mV apart, it was the wrong one for a tap 1 mV off the balance found that
 * way (slow_cold).
   let const.d_lo = -bracket / gain
@@ -283,7 +284,7 @@ foreach cell 2
     let const.d_try = (d_lo + d_hi) / 2
     alter vinp dc = xn + d_try / 2
     alter vinn dc = xp - d_try / 2
-    tran 100p $&t_held 0 100p uic
+    tran 100p $&t_decide 0 100p uic
     meas tran t_run when v(run0)=$&vh fall=1 td=50n
     let diff = v(xslice.p$cell) - v(xslice.n$cell)
     let t_before = t_run - 100e-12
@@ -318,6 +319,9 @@ foreach cell 2
 * Regeneration from 1 mV either side
 * ------------------------------------------------------------------------------
 
+* These runs take steps of up to 50 ps. At slow_hot, from the same inputs, the
+* worse resolve time was 2330.5 ps with 100 ps steps, 2339.8 ps with 50 ps and
+* 2339.4 ps with 20 ps.
 * The held differential is not linear in the input one across the bracket, so
 * the slope comes from bisection steps 8 and 11. A run that lands on the
 * wrong side, misses 1 mV by more than 0.2 mV or whose tap moved by more than
@@ -328,7 +332,7 @@ foreach cell 2
     alter vinp dc = xn + d_try / 2
     alter vinn dc = xp - d_try / 2
     echo "cell $cell, $sense mV: input differential $&d_try V"
-    tran 100p $&t_held 0 100p uic
+    tran 100p $&t_held 0 50p uic
     meas tran t_run when v(run0)=$&vh fall=1 td=50n
     let diff = v(xslice.p$cell) - v(xslice.n$cell)
     let t_before = t_run - 100e-12
