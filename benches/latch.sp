@@ -319,9 +319,11 @@ foreach cell 2
 * Regeneration from 1 mV either side
 * ------------------------------------------------------------------------------
 
-* These runs take steps of up to 50 ps. At slow_hot, from the same inputs, the
-* worse resolve time was 2330.5 ps with 100 ps steps, 2339.8 ps with 50 ps and
-* 2339.4 ps with 20 ps.
+* These runs take steps of up to 50 ps, and their resolve time is not settled
+* to 0.5 ps by the step. From the same inputs at slow_cold the two signs gave
+* 1936 and 2184 ps with 50 ps steps, 2007 and 2127 ps with 20 ps and 2045 and
+* 2105 ps with 10 ps (slow_hot: 2209 and 2340 ps with 50 ps, 2208 and 2339 ps
+* with 20 ps, the signs swapped).
 * The held differential is not linear in the input one across the bracket, so
 * the slope comes from bisection steps 8 and 11. A run that lands on the
 * wrong side, misses 1 mV by more than 0.2 mV or whose tap moved by more than
