@@ -1440,3 +1440,81 @@ read as 0). The corners of a pulse source are breakpoints after which the
 step restarts small, four times a period. The bench keeps the 10 ps maximum
 step with trtol 1 and takes its clock from a tanh of a sine through 50 ohm,
 which has no breakpoints and gives 13% fewer time points.
+
+The line-alone bench moved from a 5 ps step with pulse clocks to a 10 ps step
+with tanh clocks: at slow_hot the bin read 51.487 ps against 51.417 ps, in 97 s
+of CPU against 165 s.
+
+10.5 Latch bench with the tap held at DC
+----------------------------------------
+
+The slice's CLK_P and CLK_N are held at DC through 5 kohm, so that the slice's
+own inverters set tap 0 and leave it to the stage after RUN.
+
+- Three stages of gain 15 to 18 sit between the input and tap 0, and near
+  their switching level they settle with time constants of several
+  nanoseconds. A tap started from zero comes within a few millivolts of its DC
+  level only after about 50 ns, so each run holds the input for 60 ns before
+  the stop.
+- With tap 0 at its own switching level every cell of the slice sat near its
+  switching level, and their current on the shared segment rails moved the
+  first stages in a 12 ns oscillation. The tap pair is now held about 80 mV
+  below the node before it, so cell 3 stays at its rail.
+- The operating point of the slice failed below the switching level even with
+  rshunt 1e12, and 1e9 moved the level, so the level is searched with
+  transient runs (false position, at most 10 runs). Maximum steps of 300 and
+  500 ps stopped with "timestep too small" at clk_p; 100 ps never did.
+- A plain bisection of the level failed, because just above the target the
+  chain had not come down by 60 ns and was judged below it.
+- Reading the decision 370 ps after RUN, with the outputs 0.2 mV apart, gave
+  the wrong side for the +1 mV run. It is read 2.3 ns after RUN.
+
+The slice resolves 1 mV about its own balance (-65.6 mV at slow_cold, -62.5 mV
+at slow_hot) in 2142.6 ps at slow_cold and 2364.1 ps at slow_hot, against
+1444 ps from the earlier stop-time bench. The waveforms show why. Around the
+RUN edge the tap differential moves by 3 to 5 mV (kickback). After RUN the
+header and footer edges kick the segment rails to 1.16 to 1.18 V and -0.02 to
+-0.04 V, and the forward inverters, running on that charge, pull both tap
+nodes up to about 0.95 V within 400 ps, so the held difference shrinks to
+about 10 mV by 300 ps. The sampler's first stage falls only to 0.75 to 0.85 V
+and stays there about 1.5 ns, and both outputs stall at 0.15 to 0.35 V before
+they split. The tap does not float after RUN, and the sampler regenerates from
+near its threshold.
+
+The two runs end only 0.3 to 5 mV apart during that stall, so the time moves
+with the step: from 1936/2184 ps (-1/+1 mV) at 50 ps to 2045/2105 ps at
+10 ps at slow_cold, and at slow_hot the two signs swapped order at 20 ps.
+Rounding an input to six digits (0.04 mV at the tap) moved one result by
+42 ps. The bench keeps 50 ps steps for the two timed runs and 100 ps for the
+search, and the figure is not settled to 0.5 ps. The fix is the regenerating
+stage of the next cell, not the bench. The bench takes about 17 runs, 350 to
+400 s of CPU a corner.
+
+10.6 Arming bench
+-----------------
+
+The arming bench (stop comparator, stop tree and the logic in d_cosim, the
+line replaced by a stand-in of its TAP word) met the following on the way.
+
+- `compose offset values -1000e-12 -300e-12 ...` gave five values, the first
+  -1.43 ns, because compose reads each value as an expression and `a -b` is a
+  difference. Each offset is set with its own `let`.
+- A second `signoff sim` of one bench at another corner is refused while the
+  first runs; parallel runs take their own `--out`.
+- The kit-cell replica of the logic's clock tree in this bench gives a counter
+  latency of 395.9 ps at typical, 655.3 and 659.3 ps at the slow corners and
+  253.9 ps at fast_cold, against the Liberty figures of 434, 668 and 291 ps
+  that the whole-circuit bench uses.
+- The fixed NEAR_START window of 9T/8 flags stops that reach the latch 30 to
+  300 ps after it is armed and are read correctly (3 at typical, 2 at the slow
+  corners, 4 at fast_cold, where the 713 ps calibration stop is flagged too).
+  The bench counts them apart; stops before arming are always flagged and none
+  is lost.
+
+10.7 Line bench and the edge after RUN
+--------------------------------------
+
+The line bench now ends with one stop through the stop tree and counts the
+taps whose differential changes sign between RUN at their leaf and the end of
+the run: an edge crosses 5 taps after RUN at slow_cold and 9 at fast_cold. The
+run is 1.2 ns longer for it.
