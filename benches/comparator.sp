@@ -82,7 +82,9 @@ xcap   cap_q cap_qn stopped vdd vdd vdd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 save v(vcomp) v(stop_p) v(stop_n) v(run4) i(vcomp)
-tran 1p 23.5n
+* A 3 ps maximum step against the 1 ps of tstep moved the walk by 0.06 ps and
+* the delay by 0.16 ps at slow_hot, in 42 s of CPU against 115 s.
+tran 1p 23.5n 0 3p
 
 let vhalf = v(vcomp)[0]/2
 let vdiff = v(stop_p) - v(stop_n)
