@@ -27,7 +27,7 @@ iref   vdd    ibias 20u
 rref   vdd    ibias 1meg
 
 * The noise input is the P leg. Both legs sit at the common mode of a 150 mV
-* stop, so the first stage is balanced.
+* stop, so the first stage, the second and the mirror are balanced.
 vinp   inp_src 0 dc {vcm} ac 1
 vinn   inn_src 0 dc {vcm}
 rinp   inp_src inp 50
@@ -87,6 +87,25 @@ set num_threads=1
 noise v(xcomp.a, xcomp.b) vinp dec 20 10meg 100g
 let total = onoise_total
 set comparator_noise = "$&total"
+destroy all
+
+* Second stage and mirror output, each balanced with the first. Each figure
+* holds the noise of the stages before it, amplified as the edge is. The
+* inverters after the mirror are not biased at their switching points here: the
+* gain of the whole chain at DC puts volts of noise on its output, far from what
+* an edge passing in tens of picoseconds sees.
+op
+let mirror_dc = v(xcomp.f)
+set mirror_v = "$&mirror_dc"
+destroy all
+noise v(xcomp.c, xcomp.d) vinp dec 20 10meg 100g
+let total = onoise_total
+set second_noise = "$&total"
+destroy all
+noise v(xcomp.f) vinp dec 20 10meg 100g
+let total = onoise_total
+set mirror_noise = "$&total"
+destroy all
 
 tran 1p 3.5n
 let first = v(xcslp.a) - v(xcslp.b)
@@ -95,9 +114,20 @@ meas tran t_cross when first=0 cross=1 td=1.9n
 meas tran slope_cross find slope at=$&t_cross
 let comparator_noise_uv = $comparator_noise*1e6
 let comparator_slope_mv_ps = abs(slope_cross)*1e-9
-let comparator_jitter_estimate_ps = $comparator_noise/abs(slope_cross)*1e12
+let comparator_first_stage_jitter_estimate_ps = $comparator_noise/abs(slope_cross)*1e12
+let second = v(xcslp.c) - v(xcslp.d)
+let second_slope = deriv(second)
+meas tran t_second when second=0 cross=1 td=1.9n
+meas tran slope_second find second_slope at=$&t_second
+meas tran t_mirror when v(xcslp.f)=$mirror_v cross=1 td=1.9n
+let mirror_slope = deriv(v(xcslp.f))
+meas tran slope_mirror find mirror_slope at=$&t_mirror
+let comparator_second_stage_jitter_estimate_ps = $second_noise/abs(slope_second)*1e12
+let comparator_jitter_estimate_ps = $mirror_noise/abs(slope_mirror)*1e12
 echo comparator_noise_uv = $&comparator_noise_uv
 echo comparator_slope_mv_ps = $&comparator_slope_mv_ps
+echo comparator_first_stage_jitter_estimate_ps = $&comparator_first_stage_jitter_estimate_ps
+echo comparator_second_stage_jitter_estimate_ps = $&comparator_second_stage_jitter_estimate_ps
 echo comparator_jitter_estimate_ps = $&comparator_jitter_estimate_ps
 destroy all
 

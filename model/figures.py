@@ -100,10 +100,19 @@ def code_density(rows):
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), dnl
 
 
+def code_distance(model, transistor, taps_per_period):
+    """Model code less transistor code in LSB, a code being (COARSE - 1)
+    periods of taps plus FINE."""
+    a, b = decode(model), decode(transistor)
+    code_a = (a["coarse"] - 1) * taps_per_period + a["fine"]
+    code_b = (b["coarse"] - 1) * taps_per_period + b["fine"]
+    return float(code_a - code_b)
+
+
 def agreement(model_rows, transistor_rows, taps_per_period):
     """Largest code distance in LSB between two records of the same stops.
 
-    A code is (COARSE - 1) periods of taps plus FINE. Flags must agree.
+    Flags must agree.
     """
     if len(model_rows) != len(transistor_rows) or not model_rows:
         raise RecordError("the two records differ in length or are empty")
@@ -115,7 +124,5 @@ def agreement(model_rows, transistor_rows, taps_per_period):
         for flag in ("overflow", "near_start", "no_edge"):
             if a[flag] != b[flag]:
                 raise RecordError(f"{flag} differs at the stop {model[0]} ps")
-        code_a = (a["coarse"] - 1) * taps_per_period + a["fine"]
-        code_b = (b["coarse"] - 1) * taps_per_period + b["fine"]
-        worst = max(worst, abs(code_a - code_b))
+        worst = max(worst, abs(code_distance(model[2], transistor[2], taps_per_period)))
     return float(worst)

@@ -41,21 +41,71 @@ def environment(name):
 # Noise estimates at the corner
 # ------------------------------------------------------------------------------
 
-def noise_estimates(header, netlist, folder):
-    """Comparator and cell jitter from the noise deck, which says they are estimates."""
-    with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
-        body = handle.read().split("\n", 1)[1].replace("$ROOT", ROOT)
-    deck = "LUZEM model bench, noise estimates\n" + blocks.header_lines(header, netlist) + body
-    text = blocks.run_ngspice(deck, folder, "noise")
+NOISE_FIGURES = ("comparator_first_stage_jitter_estimate_ps", "comparator_second_stage_jitter_estimate_ps",
+                 "comparator_jitter_estimate_ps", "cell_jitter_estimate_ps")
+
+
+def read_noise(text, names=NOISE_FIGURES):
+    """Figures printed by the noise deck as 'name = value', each in 0 to 10 ps."""
     found = {}
-    for name in ("comparator_jitter_estimate_ps", "cell_jitter_estimate_ps"):
-        match = re.search(rf"^{name} = (\S+)", text, re.M)
-        if not match:
-            raise blocks.MeasureError(f"the noise deck printed no {name}")
-        found[name] = float(match.group(1))
+    for name in names:
+        matches = re.findall(rf"^{name} = (\S+)", text, re.M)
+        if len(matches) != 1:
+            raise blocks.MeasureError(f"the noise deck printed {name} {len(matches)} times")
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise blocks.MeasureError(f"{name} = {matches[0]} is not a number")
         if not 0 < found[name] < 10:
             raise blocks.MeasureError(f"{name} = {found[name]} is out of range")
     return found
+
+
+def noise_estimates(header, netlist, folder):
+    """Comparator and cell jitter from the noise deck, which says they are estimates.
+
+    The model takes the comparator figure at the mirror output, which holds the
+    three stages before the output inverters.
+    """
+    with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
+        body = handle.read().split("\n", 1)[1].replace("$ROOT", ROOT)
+    deck = "LUZEM model bench, noise estimates\n" + blocks.header_lines(header, netlist) + body
+    return read_noise(blocks.run_ngspice(deck, folder, "noise"))
+
+
+# ------------------------------------------------------------------------------
+# Line: settled run, then copies restarted from it and frozen
+# ------------------------------------------------------------------------------
+
+def line_run(header, netlist, vdd, process, stop, count, folder):
+    """Tap delays from one settled run, and COUNT freezes restarted from it.
+
+    Restart k begins k sixteenths of a period after the first, so that the
+    freezes fall on 16 phases of the clock.
+    """
+    times = blocks.checkpoints(process, count)
+    blocks.run_ngspice(blocks.settle_deck(header, netlist, vdd, times, blocks.LINE_STEP), folder, "settle")
+    raw = os.path.join(folder, "settle.raw")
+    settled = blocks.read_raw(raw)
+    # the settled run saves every node, about 60 MB; it is removed once read
+    os.remove(raw)
+    path = blocks.STOP_BUFFER + stop["run"]
+    restarts = []
+    for first in range(0, count, blocks.COPIES):
+        group = [{"at": at, "state": blocks.state_at(settled, at), "suffix": f"_{copy}",
+                  "amplitude": 150 + 250 * ((5 * (first + copy)) % 16) / 15}
+                 for copy, at in enumerate(times[first:first + blocks.COPIES])]
+        name = f"restart{first // blocks.COPIES}"
+        deck = blocks.restart_deck(header, netlist, vdd, process, group, path, blocks.LINE_STEP, name)
+        blocks.run_ngspice(deck, folder, name)
+        raw = os.path.join(folder, f"{name}.raw")
+        vectors = blocks.read_raw(raw)
+        os.remove(raw)
+        for restart in group:
+            del restart["state"]
+            restart["vectors"] = vectors
+        restarts += group
+    return blocks.line_figures(settled, restarts, vdd, process, path, stop["comparator"])
 
 
 # ------------------------------------------------------------------------------
@@ -154,11 +204,7 @@ def main():
 
         # A mismatch sample needs only its delays and one stop for its freeze
         # offsets; the nominal run adds the sweep for the agreement.
-        stops = blocks.sweep_schedule(process, stop["run"], stop["comparator"])
-        if sample:
-            stops = stops[:1]
-        blocks.run_ngspice(blocks.line_deck(header, netlist, vdd, process, stops), folder, "line")
-        line = blocks.line_figures(blocks.read_raw(os.path.join(folder, "line.raw")), vdd, process, stops)
+        line = line_run(header, netlist, vdd, process, stop, 1 if sample else blocks.SWEEP_STOPS, folder)
     except (blocks.SimulationError, blocks.MeasureError) as error:
         raise SystemExit(f"block run failed: {error}")
 
@@ -166,9 +212,13 @@ def main():
     period = blocks.PERIOD * 1e12
     mean_bin = (line["rise"][-1] - line["rise"][0]) / (blocks.TAPS - 1) * 1e12
     print(f"mean_bin_ps = {mean_bin:.3f}")
-    print(f"aperture {line['aperture'] * 1e12:.1f} ps after the freeze, {line['aperture_taps']} of 72 taps placed")
+    print(f"aperture {line['aperture'] * 1e12:.1f} ps after the freeze, {line['aperture_taps']} of "
+          f"{blocks.TAPS * len(line['words'])} taps placed")
+    print(f"restart_error_ps = {line['restart_error'] * 1e12:.3f}")
     print(f"walk_ps = {(np.max(stop['comparator']) - np.min(stop['comparator'])) * 1e12:.3f}")
     print(f"cell_jitter_estimate_ps = {noise['cell_jitter_estimate_ps']:.4f}")
+    for name in NOISE_FIGURES[:2]:
+        print(f"{name} = {noise[name]:.4f}")
     print(f"comparator_jitter_estimate_ps = {noise['comparator_jitter_estimate_ps']:.4f}")
 
     generator = np.random.default_rng(1000 + seed)
@@ -199,11 +249,12 @@ def main():
                                   round(word["set"] * 1e12, 3)) for offset, word in zip(offsets, words)]
             model_rows = run_model(folder, "sweep_model", model_record, jitter=False)
             transistor_rows = run_model(folder, "sweep_transistor", transistor_record, jitter=False)
+            taps_per_period = period / mean_bin
             for model, transistor, word in zip(model_rows, transistor_rows, words):
+                difference = figures.code_distance(model[2], transistor[2], taps_per_period)
                 print(f"sweep offset {model[0]:.1f} ps amplitude {model[1]:.0f} mV "
                       f"model {model[2]:04x} transistor {transistor[2]:04x} "
-                      f"taps still resolving {word['unresolved']}")
-            taps_per_period = period / mean_bin
+                      f"difference {difference:+.0f} LSB taps still resolving {word['unresolved']}")
             print(f"agreement_lsb = {figures.agreement(model_rows, transistor_rows, taps_per_period):.3f}")
     except figures.RecordError as error:
         raise SystemExit(f"model record failed: {error}")
