@@ -49,11 +49,13 @@ READ = {"ss": 1.0e-9, "tt": 0.7e-9, "ff": 0.5e-9}
 OVERLAP = 200e-12
 RESTART_TOLERANCE = 1e-12
 
-# The sweep's stop pulses come from a kit buffer. The read is placed with the
-# buffer taken as 60 ps, against about 90 ps measured at typical, so each word
-# is read about 40 ps short of READ after its freeze.
+# The sweep's stop pulses come from a kit buffer, about 90 ps from the source's
+# edge to the stop latch at typical. Each restart runs RESTART_MARGIN past the
+# read that these delays plan, because the freeze came 105 ps later than planned
+# at slow_hot.
 STOP_WIDTH = 0.3e-9
-STOP_BUFFER = 60e-12
+STOP_BUFFER = 90e-12
+RESTART_MARGIN = 200e-12
 
 
 class SimulationError(Exception):
@@ -347,12 +349,11 @@ def restart_deck(header, netlist, vdd, process, restarts, path, step, name="rest
     Each copy starts from the node voltages of the settled run at its restart
     time, through an operating point that holds every saved node, so that the
     nodes inside the device models start consistent. Its STOP edge leaves the
-    source RESTART_LEAD later, and its word is read READ after the planned
-    freeze. ENABLE stays high, so the line stays frozen until the end.
+    source RESTART_LEAD later, and the copy runs until RESTART_MARGIN past the
+    planned read. ENABLE stays high, so the line stays frozen until the end.
     """
     lead = RESTART_LEAD
-    read = lead + path + READ[process]
-    end = read + 20e-12
+    end = lead + path + READ[process] + RESTART_MARGIN
     blocks, conditions, saves = [], [], []
     for copy, restart in enumerate(restarts):
         suffix = f"_{copy}"
@@ -490,7 +491,7 @@ def restart_error(settled, vectors, suffix, at):
     return worst
 
 
-def line_figures(settled, restarts, vdd, process, path, comparator):
+def line_figures(settled, restarts, vdd, process, comparator):
     """Tap delays, freeze offsets of the leaves and the frozen words.
 
     RESTARTS holds, for each freeze, its restart time, stop amplitude, copy
@@ -525,10 +526,9 @@ def line_figures(settled, restarts, vdd, process, path, comparator):
         holds.append(first_after(crossings(local, vector(vectors, f"v(hold{suffix})"), half, True),
                                  latch) - latch)
 
-        read = at + RESTART_LEAD + path + READ[process]
-        if read - np.max(freeze) < READ[process] - 100e-12 or read > local[-1]:
-            raise MeasureError(f"the word of copy {suffix} is read {(read - np.max(freeze)) * 1e12:.0f} ps "
-                               "after its freeze")
+        read = np.max(freeze) + READ[process]
+        if read > local[-1]:
+            raise MeasureError(f"the restart at {at * 1e9:.4f} ns ends before its word can be read")
         if np.interp(read, local, vector(vectors, f"v(hold{suffix})")) < 0.9 * vdd:
             raise MeasureError(f"HOLD of copy {suffix} is not high when its word is read")
         levels = np.array([np.interp(read, local, vector(vectors, f"v(tap{k}{suffix})"))

@@ -85,10 +85,7 @@ def line_run(header, netlist, vdd, process, stop, count, folder):
     """
     times = blocks.checkpoints(process, count)
     blocks.run_ngspice(blocks.settle_deck(header, netlist, vdd, times, blocks.LINE_STEP), folder, "settle")
-    raw = os.path.join(folder, "settle.raw")
-    settled = blocks.read_raw(raw)
-    # the settled run saves every node, about 60 MB; it is removed once read
-    os.remove(raw)
+    settled = blocks.read_raw(os.path.join(folder, "settle.raw"))
     path = blocks.STOP_BUFFER + stop["run"]
     restarts = []
     for first in range(0, count, blocks.COPIES):
@@ -98,14 +95,19 @@ def line_run(header, netlist, vdd, process, stop, count, folder):
         name = f"restart{first // blocks.COPIES}"
         deck = blocks.restart_deck(header, netlist, vdd, process, group, path, blocks.LINE_STEP, name)
         blocks.run_ngspice(deck, folder, name)
-        raw = os.path.join(folder, f"{name}.raw")
-        vectors = blocks.read_raw(raw)
-        os.remove(raw)
+        vectors = blocks.read_raw(os.path.join(folder, f"{name}.raw"))
         for restart in group:
             del restart["state"]
             restart["vectors"] = vectors
         restarts += group
-    return blocks.line_figures(settled, restarts, vdd, process, path, stop["comparator"])
+    line = blocks.line_figures(settled, restarts, vdd, process, stop["comparator"])
+
+    # the raw files are kept for a run that fails; the settled run's, about
+    # 60 MB with every node, would take the build past the size that signoff
+    # copies whole for its fault checks
+    for name in ["settle"] + [f"restart{index}" for index in range(len(range(0, count, blocks.COPIES)))]:
+        os.remove(os.path.join(folder, f"{name}.raw"))
+    return line
 
 
 # ------------------------------------------------------------------------------

@@ -195,7 +195,7 @@ def test_restart_deck_renames_the_initial_conditions():
     assert ".ic v(clk_0)=1.2" in deck and ".ic v(xline_1.n26)=0.25" in deck
     assert "v(vdd" not in deck.split(".option")[0].split(".ic", 1)[1]
     assert " uic" not in deck and "write r0.raw" in deck
-    end = blocks.RESTART_LEAD + 420 * PS + blocks.READ["tt"] + 20 * PS
+    end = blocks.RESTART_LEAD + 420 * PS + blocks.READ["tt"] + blocks.RESTART_MARGIN
     assert f"tran 1p {end:.9g} 0 1e-11" in deck
     stop = deck.split("vstp_1 stp_src_1 0 pwl(")[1].split(")")[0].split()
     assert float(stop[2]) == pytest.approx(blocks.RESTART_LEAD)
@@ -239,7 +239,7 @@ def restart_vectors(at, aperture, suffix="_0", run=RUN, hold_drop=None, stops=1,
     """One restarted copy: the stop latch sets at STOP_BUFFER after the lead,
     leaf 2 freezes LEAF_SKEW later than the others, and each tap holds the
     clock level that reached it by its leaf's freeze plus APERTURE."""
-    time = np.arange(0, blocks.RESTART_LEAD + PATH + blocks.READ["tt"] + 20 * PS, 1 * PS)
+    time = np.arange(0, blocks.RESTART_LEAD + PATH + blocks.READ["tt"] + blocks.RESTART_MARGIN, 1 * PS)
     local = time + at
     vectors = {"time": time}
     pin_rises = blocks.PIN_FIRST + np.arange(20) * T
@@ -290,7 +290,7 @@ def test_tap_delays_lost_edge_fails():
 
 def test_line_figures_known_line():
     restarts, words = restarts_of(4)
-    result = blocks.line_figures(settled_vectors(), restarts, VDD, "tt", PATH, np.array(COMPARATOR))
+    result = blocks.line_figures(settled_vectors(), restarts, VDD, "tt", np.array(COMPARATOR))
 
     # a leaf that freezes late takes its skew less the mean off its taps
     expected = ENTRY + BIN * np.arange(72)
@@ -318,43 +318,52 @@ def test_line_figures_known_line():
 
 def test_line_figures_late_aperture():
     restarts, _ = restarts_of(1, aperture=110 * PS)
-    result = blocks.line_figures(settled_vectors(), restarts, VDD, "tt", PATH, np.array(COMPARATOR))
+    result = blocks.line_figures(settled_vectors(), restarts, VDD, "tt", np.array(COMPARATOR))
     assert result["aperture"] == pytest.approx(110 * PS, abs=BIN / 2)
 
 
 def test_word_read_after_hold_falls_fails():
     restarts, _ = restarts_of(1, hold_drop=blocks.DELAY_END["tt"] + 0.8 * NS)
     with pytest.raises(blocks.MeasureError):
-        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", PATH, np.array(COMPARATOR))
+        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", np.array(COMPARATOR))
+
+
+def test_restart_too_short_for_the_read_fails():
+    restarts, _ = restarts_of(1)
+    vectors = restarts[0]["vectors"]
+    keep = vectors["time"] < blocks.RESTART_LEAD + PATH + 0.5 * NS
+    restarts[0]["vectors"] = {name: values[keep] for name, values in vectors.items()}
+    with pytest.raises(blocks.MeasureError):
+        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", np.array(COMPARATOR))
 
 
 def test_restart_before_the_delays_are_read_fails():
     restarts, _ = restarts_of(1)
     restarts[0]["at"] = 3.0 * NS
     with pytest.raises(blocks.MeasureError):
-        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", PATH, np.array(COMPARATOR))
+        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", np.array(COMPARATOR))
 
 
 def test_restart_that_moves_the_edges_fails():
     restarts, _ = restarts_of(2)
-    assert blocks.line_figures(settled_vectors(), restarts, VDD, "tt", PATH,
+    assert blocks.line_figures(settled_vectors(), restarts, VDD, "tt",
                                np.array(COMPARATOR))["restart_error"] < 0.1 * PS
     restarts, _ = restarts_of(2, moved=2 * PS)
     with pytest.raises(blocks.MeasureError):
-        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", PATH, np.array(COMPARATOR))
+        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", np.array(COMPARATOR))
 
 
 def test_restart_past_the_settled_run_fails():
     restarts, _ = restarts_of(1)
     settled = settled_vectors(end=restarts[0]["at"] + 10 * PS)
     with pytest.raises(blocks.MeasureError):
-        blocks.line_figures(settled, restarts, VDD, "tt", PATH, np.array(COMPARATOR))
+        blocks.line_figures(settled, restarts, VDD, "tt", np.array(COMPARATOR))
 
 
 def test_missing_stop_in_a_restart_fails():
     restarts, _ = restarts_of(1, stops=0)
     with pytest.raises(blocks.MeasureError):
-        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", PATH, np.array(COMPARATOR))
+        blocks.line_figures(settled_vectors(), restarts, VDD, "tt", np.array(COMPARATOR))
 
 
 def test_half_resolved_tap_is_counted_and_read_by_sign():
@@ -364,7 +373,7 @@ def test_half_resolved_tap_is_counted_and_read_by_sign():
     low = next(tap for tap in range(72) if not (words[0] >> tap) & 1)
     vectors[f"v(tap{high}_0)"] = np.full_like(vectors["time"], 0.45 * VDD)
     vectors[f"v(tap{low}_0)"] = np.full_like(vectors["time"], 0.55 * VDD)
-    result = blocks.line_figures(settled_vectors(), restarts, VDD, "tt", PATH, np.array(COMPARATOR))
+    result = blocks.line_figures(settled_vectors(), restarts, VDD, "tt", np.array(COMPARATOR))
     assert result["words"][0]["unresolved"] == 2
     assert result["words"][0]["word"] == words[0] ^ (1 << high) ^ (1 << low)
 
