@@ -366,12 +366,12 @@ def restart_deck(header, netlist, vdd, process, restarts, path, step, name="rest
             if head in ("vdd", "0"):
                 continue
             conditions.append(f".ic v({head}{suffix}{dot}{tail})={value:.9g}")
-        saves.append(" ".join(f"v({node}{suffix})" for node in
-                              ["clk", "stop", "hold", "stopped"]
-                              + [f"run{leaf}" for leaf in range(len(LEAF_CELLS))]
-                              + [f"run_b{leaf}" for leaf in range(len(LEAF_CELLS))]
-                              + [f"tap{k}" for k in range(TAPS)]
-                              + [f"xline.{rail}{tap + 2}" for tap in range(TAPS) for rail in "pn"]))
+        saves.append(" ".join([f"v({node}{suffix})" for node in
+                               ["clk", "stop", "hold", "stopped"]
+                               + [f"run{leaf}" for leaf in range(len(LEAF_CELLS))]
+                               + [f"run_b{leaf}" for leaf in range(len(LEAF_CELLS))]
+                               + [f"tap{k}" for k in range(TAPS)]]
+                              + [f"v(xline{suffix}.{rail}{tap + 2})" for tap in range(TAPS) for rail in "pn"]))
     body = "\n".join(blocks)
     save_lines = "\n".join(f"save {line}" for line in saves)
     return f"""LUZEM model bench, restarted freezes

@@ -199,6 +199,11 @@ def test_restart_deck_renames_the_initial_conditions():
     assert f"tran 1p {end:.9g} 0 1e-11" in deck
     stop = deck.split("vstp_1 stp_src_1 0 pwl(")[1].split(")")[0].split()
     assert float(stop[2]) == pytest.approx(blocks.RESTART_LEAD)
+    # every vector that line_figures reads is saved
+    saved = set(" ".join(line[5:] for line in deck.splitlines() if line.startswith("save ")).split())
+    needed = {"v(clk_1)", "v(stop_1)", "v(hold_1)", "v(stopped_1)", "v(run8_1)", "v(run_b0_1)",
+              "v(tap71_1)", "v(xline_1.p2)", "v(xline_1.n73)"}
+    assert needed <= saved
 
 
 # ------------------------------------------------------------------------------
