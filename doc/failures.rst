@@ -1518,3 +1518,44 @@ The line bench now ends with one stop through the stop tree and counts the
 taps whose differential changes sign between RUN at their leaf and the end of
 the run: an edge crosses 5 taps after RUN at slow_cold and 9 at fast_cold. The
 run is 1.2 ns longer for it.
+
+10.8 Model bench sweep
+----------------------
+
+- The continuous 16-stop run of the extracted line with the comparator and
+  stop tree took 1080 s for 60.5 ns at typical, about 120 time points a
+  nanosecond whether the line was frozen or running, 0.15 s a point. Leaving
+  the comparator out changed nothing (18.4 against 17.9 s a nanosecond), and
+  lowering ENABLE during the read cut it to 50.5 ns and 855 s. A 20 ps step
+  moved the mean bin by 0.40 ps and one tap delay by 30 ps, and 15 of 16 words
+  by one tap. The sweep now restarts each freeze from a settled run.
+- The restarts first took their saved node voltages with uic. 8751 of the
+  9960 saved vectors were nodes inside the PSP devices, which take no initial
+  condition, and edges moved by 10 to 130 ps, one tap to the other rail.
+  Without uic the operating point that holds every saved node sets them, and
+  crossings matched the continuous run within 0.25 ps. The first 200 ps of
+  every restart are checked against the settled run within 1 ps.
+- Four restarts as copies in one deck ran at about 42 s a copy-nanosecond
+  against 17 s alone, because each copy's clock and stop corners cut the steps
+  of all. Each restart is a deck of its own, at about 10 s of netlist
+  expansion.
+- At slow_hot the freeze came 105 ps after the planned time, since the stop
+  buffer is slower there, so the word would have been read 895 ps after it.
+  Words are read a fixed time after the measured freeze, and each restart runs
+  200 ps past that.
+- A restart deck saved `v(xline.p2_0)` where the copy's node is
+  `v(xline_0.p2)`, so two corners failed after their whole simulation. A test
+  now checks every vector that the figures read.
+- Biasing the whole comparator chain at its output threshold for `.noise`
+  (input offset 126 uV) gave 8.4 V of output noise and a 295 ps "jitter",
+  because the DC gain applies over the whole band. The noise deck takes the
+  balanced nodes up to the mirror output.
+- At a 10 ps step against 5 ps the 16 transistor codes at typical were
+  identical, the mean bin moved 0.11 ps and the precision 0.006 ps, but the
+  INL moved 1.07 ps (0.191 against 0.224 LSB) and the fitted aperture 2.5 ps.
+  The bench keeps 10 ps, which is listed as open.
+- The stop deck runs at 5 ps instead of 2 ps: every comparator delay within
+  0.1 ps, in 25 s against 57 s.
+
+A nominal corner of the model bench takes 13 to 17 CPU-minutes (60.6 for
+four, against 84.5 in the earlier CI run) and a mismatch sample about 4.
