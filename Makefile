@@ -36,7 +36,7 @@ build: netlists cosim layout
 # whole circuit at typical, eight conversions and the rows they hold
 DEMO_RUN := build/signoff/luzem.sim.top/spec/top/typical
 demo: build
-	@echo "whole circuit at typical: about DEMO_MINUTES minutes of one core"
+	@echo "whole circuit at typical: about 25 minutes of one core"
 	@signoff sim signoff/luzem.toml top --corner typical > build/demo.log 2>&1 || { tail -20 build/demo.log; exit 1; }
 	@python3 benches/demo_report.py $(DEMO_RUN)
 
