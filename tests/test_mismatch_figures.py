@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import mismatch_figures as mf  # noqa: E402
+from synthetic import square  # noqa: E402
 
 VDD = 1.08
 PS = 1e-12
@@ -20,17 +21,6 @@ STOP_TIMES = [4.0 * NS]
 # ------------------------------------------------------------------------------
 # Synthetic bench waveforms
 # ------------------------------------------------------------------------------
-
-def square(time, rises, falls, ramp=20 * PS):
-    """0 to 1 level with linear edges centred on the given times."""
-    points = [(time[0], 0.0)]
-    for edge, level in sorted([(t, 1.0) for t in rises] + [(t, 0.0) for t in falls]):
-        points.append((edge - ramp / 2, 1.0 - level))
-        points.append((edge + ramp / 2, level))
-    points.append((time[-1], points[-1][1]))
-    xs, ys = zip(*points)
-    return np.interp(time, xs, ys)
-
 
 def thermometer(newest, half_period=10, taps=72):
     """Clock word with its newest rising edge at tap newest."""

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import blocks  # noqa: E402
+from synthetic import square  # noqa: E402
 
 VDD = 1.2
 PS = 1e-12
@@ -20,17 +21,6 @@ T = blocks.PERIOD
 # ------------------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------------------
-
-def square(time, rises, falls, ramp=20 * PS):
-    """0 to 1 level with linear edges centred on the given times."""
-    points = [(time[0], 0.0)]
-    for edge, level in sorted([(t, 1.0) for t in rises] + [(t, 0.0) for t in falls]):
-        points.append((edge - ramp / 2, 1.0 - level))
-        points.append((edge + ramp / 2, level))
-    points.append((time[-1], points[-1][1]))
-    xs, ys = zip(*points)
-    return np.interp(time, xs, ys)
-
 
 def clock_level(at):
     """Level of the CLK pin clock, rising at PIN_FIRST + k T."""
