@@ -1443,7 +1443,15 @@ which has no breakpoints and gives 13% fewer time points.
 
 The line-alone bench moved from a 5 ps step with pulse clocks to a 10 ps step
 with tanh clocks: at slow_hot the bin read 51.487 ps against 51.417 ps, in 97 s
-of CPU against 165 s.
+of CPU against 165 s. The comparator bench ran at its 1 ps tstep as maximum
+step; at 3 ps its walk moved by 0.06 ps and its delay by 0.16 ps at slow_hot,
+in 42 s against 115 s (5 ps moved the delay by 0.5 ps).
+
+In every whole-circuit run d_cosim prints "XSPICE time is behind vtime" 3 to
+31 times, where the analog solver rejects a step that the logic has already
+passed. The replay of the logic from its recorded pins matched the in-loop
+ENABLE and VALID edges and RESULT words in every run, so no logic event was
+lost or doubled there.
 
 10.5 Latch bench with the tap held at DC
 ----------------------------------------
