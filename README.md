@@ -14,7 +14,8 @@ logic bench and the reset test. Eight are not: the mean bin is 51.4 ps at slow_h
 extracted line, and so the drawn line's own row), a tap held 1 mV off balance takes about 2.1 ns to resolve
 at slow_cold against 300 ps, and the logic does not reach a routed layout, so its five flow rows are open.
 The CI run takes more than its aim of 30 minutes on 8 cores and 200 CPU-minutes (section 4). Every open
-item stands in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
+item stands in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`; its figures
+still come from the earlier CI run of 7cbaead, and the figures below are those of the present one.
 
 ## 1. Block diagram
 
