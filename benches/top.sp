@@ -484,7 +484,7 @@ while k lt 8
     echo line_entry_ps $&entry_ps
   end
 
-  * the stop of the last conversion clears continuous mode
+  * continuous mode ends with the last conversion
   if k eq 7
     alter @vcfg7[pulse] = [ $&vsup 0 $&e0_k 40e-12 40e-12 1 2 ]
   end
