@@ -177,7 +177,8 @@ make test     # installs the Python packages, builds everything, runs signoff on
 ```
 
 `make demo` runs the whole-circuit bench at the typical corner, about 25 minutes of one core (26.2 minutes
-in the CI run, with every core busy), and prints each of its eight conversions (stop time after E0,
+in the CI run with every core busy, and 23.2 minutes with the build from a fresh clone of 120f684 on an
+otherwise idle machine), and prints each of its eight conversions (stop time after E0,
 RESULT with NEAR_START, COARSE and FINE, and the interval with the bench's fixed offset stated and removed),
 each row of that bench against its limit with met or missed, and the run folder. `make test` installs the
 packages of `requirements.txt`, builds the netlists, the logic library and the layout, calls `signoff run`
