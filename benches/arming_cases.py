@@ -87,11 +87,6 @@ def kind_of(case):
     return "after"
 
 
-def interval_of(result, bin_ns, period_ns):
-    code = top_codes.decode(result)
-    return (code["coarse"] - 1) * period_ns + (code["fine"] - 0.5) * bin_ns
-
-
 def assign(cases, words):
     """The first unused result after each freeze, in conversion order."""
     results = []
@@ -129,7 +124,7 @@ def judge_case(case, result, bin_ns, period_ns, reference):
         return True, kind, "flagged after arming" if kind == "after" else "flagged", None
     if kind == "before":
         return False, kind, "taken unflagged before arming", None
-    error = (interval_of(result, bin_ns, period_ns) - (case["freeze"] - case["e0_tap"])) / bin_ns
+    error = (top_codes.interval_of(result, bin_ns, period_ns) - (case["freeze"] - case["e0_tap"])) / bin_ns
     if abs(error) > LINE_LIMIT_LSB:
         return False, kind, f"interval {error:+.2f} LSB from the freeze", error
     late = (case["freeze"] - case["latch"] - reference) / bin_ns
@@ -187,7 +182,7 @@ def main(folder):
             code = top_codes.decode(result)
             shown = (f"0x{result:04x} (NEAR_START {code['near_start']:d}, COARSE {code['coarse']}, "
                      f"FINE {code['fine']}), interval "
-                     f"{interval_of(result, bin_ns, period_ns):.4f} ns")
+                     f"{top_codes.interval_of(result, bin_ns, period_ns):.4f} ns")
         print(f"case {index}: stop at the latch {offset} from arming ({kind}), freeze {freeze} "
               f"after E0 at tap 0, result {shown}: {'good' if good else 'bad'}, {note}")
     if spare:

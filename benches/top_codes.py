@@ -205,9 +205,9 @@ def decode(result):
     }
 
 
-def interval_of(result, bin_ns):
+def interval_of(result, bin_ns, period_ns=PERIOD_NS):
     code = decode(result)
-    return (code["coarse"] - 1) * PERIOD_NS + (code["fine"] - 0.5) * bin_ns
+    return (code["coarse"] - 1) * period_ns + (code["fine"] - 0.5) * bin_ns
 
 
 def line_distances(points):

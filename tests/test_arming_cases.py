@@ -86,7 +86,7 @@ def test_kind_follows_the_sign_of_the_offset():
 
 def test_interval_scale():
     # COARSE 2, FINE 13 at a 32 ps bin: one period and 12.5 bins
-    assert arming_cases.interval_of(result_word(2, 13), BIN, PERIOD) == pytest.approx(1.4)
+    assert arming_cases.top_codes.interval_of(result_word(2, 13), BIN, PERIOD) == pytest.approx(1.4)
 
 
 def test_read_stop_after_arming_is_good():
