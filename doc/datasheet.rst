@@ -137,11 +137,28 @@ CONFIG[7] is cleared.
 
 The stop latch is set by the STOP level while ENABLE is high. A stop that is already at the latch when
 ENABLE rises therefore freezes the line one latch-to-RUN delay after arming, and its interval is not
-valid. NEAR_START is set for every freeze less than 9T/8 after E0, judged from the clock phase, which
-covers that case. A stop that reaches the latch later than about 90 ps after arming at the slow corners is
-read unflagged. NO_EDGE marks a word whose taps hold no rising or no falling edge, and OVERFLOW a
-conversion with no stop before counter A passed 63. A word with any of the three flags set holds no valid
-interval.
+valid. NEAR_START is set for every freeze less than 9T/8 after E0, judged from the clock phase less half a
+bin for the encoder's rounding. It covers that case only while ENABLE reaches the stop tree no later than
+the limit below after E0 at the CLK pin, which the logic's implementation must meet. A later ENABLE, as
+from a deeper clock tree or a weaker output cell, leaves that freeze unflagged and reads it as a valid
+word. The figures come from the arming bench (``signoff sim`` at commit e95f08d, stop comparator and stop
+tree on their schematics, the line as a stand-in whose taps freeze at RUN0). The line itself keeps moving
+for its aperture after RUN (33 ps at typical and 61 ps at slow_hot, section 10), which comes off the limit.
+
+=========================================== ========== ========== ========== ==========
+Figure                                      typical    slow_hot   slow_cold  fast_cold
+=========================================== ========== ========== ========== ==========
+CLK pin to tap 0 (stand-in line entry)      211 ps     349 ps     351 ps     135 ps
+ENABLE to RUN0, stop already at the latch   336 ps     525 ps     521 ps     233 ps
+ENABLE after E0 at the CLK pin, bench      465 ps     749 ps     757 ps     303 ps
+Freeze after E0 at tap 0, bench             590 ps     925 ps     927 ps     401 ps
+Latest ENABLE after E0 at the CLK pin       984 ps     923 ps     929 ps     1017 ps
+=========================================== ========== ========== ========== ==========
+
+The same window flags stops that reach the latch after it is armed and are read correctly, up to about
+535 ps after arming at typical, 200 ps at the slow corners and 725 ps at fast_cold. NO_EDGE marks a word
+whose taps hold no rising or no falling edge, and OVERFLOW a conversion with no stop before counter A
+passed 63. A word with any of the three flags set holds no valid interval.
 
 4.4 Interval and calibration
 ----------------------------
@@ -232,16 +249,21 @@ through the others. The figures below come from the CI run of commit 7cbaead.
 Parameter                          Limit            Corner              Figure               Status
 ================================== ================ =================== ==================== ======
 Decoded edges per stop             exactly 1        slow_hot, slow_cold 1 in all 16 samples  met
-DNL, every sample                  at most 0.6 LSB  slow_hot, slow_cold 0.045 to 0.103 LSB   met
+DNL, every sample, line alone      at most 0.6 LSB  slow_hot, slow_cold 0.045 to 0.103 LSB   pending
 Distance from a line of slope one  at most 1.5 LSB  typical             0.57 LSB             met
 Distance from a line of slope one  at most 1.5 LSB  slow_hot            0.89 LSB             met
 Distance from a line of slope one  at most 1.5 LSB  slow_cold           0.89 LSB             met
 Distance from a line of slope one  at most 1.5 LSB  fast_cold           0.44 LSB             met
 ================================== ================ =================== ==================== ======
 
-The DNL figure leaves out the offset of each tap latch, tap buffer and capture flip-flop. The
-whole-circuit bench runs the extracted line with the other blocks on their schematics, and its limit of
-1.5 LSB is the project's own row.
+The DNL figure is the line's alone. It comes from the crossing times of the running line and the freeze
+time of each RUN leaf, and leaves out the samplers and the offset of each tap latch, tap buffer and capture
+flip-flop. The samplers decide after RUN while the edge slows in the collapsing segment, and at the slow
+corners the even taps (SAMPLE_P) and the odd taps (SAMPLE_N) decide a large part of a bin apart, which
+widens odd codes and narrows even ones. A stop sweep through the samplers at slow_hot, outside CI, gave
+codes near the 0.6 LSB limit (LUZEM design failures, section 11.2), so the DNL row is not shown met and
+stands pending. Every word of that sweep decoded to one edge. The whole-circuit bench runs the extracted
+line with the other blocks on their schematics, and its limit of 1.5 LSB is the project's own row.
 
 6.2 Code-density DNL and INL
 ----------------------------
@@ -251,7 +273,7 @@ At each corner the model, fed with the 72 rising and falling tap delays of the e
 converts 10000 stops at random phases with the jitter estimates on, and the share of stops in each code
 gives its width. The lowest and highest codes of the period are left out, because the period boundary cuts
 them short. With about 300 to 500 stops a code the figures resolve about 0.05 LSB, and like the mismatch
-figure they leave out the latch offsets.
+figure they leave out the samplers.
 
 ============== ========== ========== ========== ==========
 Figure         typical    slow_hot   slow_cold  fast_cold
@@ -285,7 +307,10 @@ converts 10000 stops at random times over eight periods, with amplitudes spread 
 400 mV, the comparator's walk and both jitter estimates, and the interval of each is read with t_bin from the
 code density of the same record and the offset from one known delay, as firmware would. The precision is the
 RMS error that is left. The specification holds it at slow_hot in every mismatch sample, and the stretch row
-at typical.
+at typical. Neither the model nor the budget below holds the samplers' decision instants, which differ
+between even and odd taps by a large part of a bin at the slow corners (section 6.1) and widen the
+quantization error beyond t_bin / sqrt(12). The precision is therefore shown only for the model without the
+samplers, and neither figure bounds the IP's precision.
 
 =================================== ================ ==================== ============================== ======
 Row                                 Limit            Corner               Figure                         Status
@@ -297,19 +322,20 @@ Precision, stretch row              at most 15 ps    typical              9.46 p
 The nominal runs gave 15.54 ps at slow_hot, 15.20 ps at slow_cold and 7.40 ps at fast_cold. The budget
 below adds the bench figures at slow_hot in quadrature. The jitter terms are estimates from ``.noise`` in
 the noise bench on the schematic cells (``signoff sim`` in the work tree of commit 61147a1), with the stages
-taken as independent, and the mismatch term uses the 0.15 LSB target for INL after gain calibration.
+taken as independent, and the INL term uses the 0.15 LSB target for the line after gain calibration.
 
-=================================================== ====================================== =========
+=================================================== ====================================== ============
 Term                                                Source                                 Figure
-=================================================== ====================================== =========
+=================================================== ====================================== ============
 Quantization, 51.38 ps / sqrt(12)                   line bench at slow_hot, extracted      14.8 ps
 Cell jitter, 0.078 ps a stage over 20 stages        noise bench at slow_hot, estimate      0.35 ps
 Sampler decision noise                              not estimated, the plan's figure       2 ps
 Comparator jitter                                   noise bench at slow_hot, estimate      0.22 ps
 Walk, 16.0 ps spread uniformly over 150 to 400 mV   comparator bench at slow_hot           4.6 ps
-Mismatch INL after gain calibration, 0.15 LSB       target, not measured                   7.7 ps
-Total                                                                                      17.5 ps
-=================================================== ====================================== =========
+Line INL after gain calibration, 0.15 LSB           target, not measured                   7.7 ps
+Samplers' decision instants and offsets             not estimated, not small               not included
+Total without the samplers                                                                 17.5 ps
+=================================================== ====================================== ============
 
 The model stays below the budget because its figures follow quantization and walk with little else. Beyond
 those two, the four samples leave 0 to 3.2 ps in quadrature for the line's own INL after calibration, where
@@ -328,23 +354,28 @@ slow_hot, from the model bench's own comparator run, is plotted below.
 ========
 
 The supply current of the transistor blocks was measured in the whole-circuit bench in the CI run of
-commit 7cbaead, over two continuous-mode cycles and from E0 to STOPPED of the worst conversion. The
-running current of the 75 line cells comes from the line-alone bench on the extracted line in the same run.
+commit 7cbaead, over two continuous-mode cycles and from E0 to STOPPED of the worst conversion. That bench
+runs luzem_control in d_cosim, which draws nothing, so its figures are the analog core's alone. The running
+current of the 75 line cells comes from the line-alone bench on the extracted line in the same run.
 
-================================ ================ ============ ========== ==========
-Parameter                        Limit            Corner       Figure     Status
-================================ ================ ============ ========== ==========
-Supply current, two cycles       at most 6 mA     typical      4.81 mA    met
-Supply current, E0 to STOPPED    at most 6 mA     typical      4.19 mA    met
-Line running current             4.3 mA budget    typical      3.10 mA    within
-Line running current             4.3 mA budget    slow_hot     2.60 mA    within
-Line running current             4.3 mA budget    fast_cold    3.45 mA    within
+================================ ================ ============ ============ ===============================
+Parameter                        Limit            Corner       Figure       Status
+================================ ================ ============ ============ ===============================
+Supply current, two cycles       at most 6 mA     typical      4.81 mA      analog core alone
+Supply current, E0 to STOPPED    at most 6 mA     typical      4.19 mA      analog core alone
+Supply current with the logic    at most 6 mA     typical      over 7.6 mA  missed
+Line running current             4.3 mA budget    typical      3.10 mA      within
+Line running current             4.3 mA budget    slow_hot     2.60 mA      within
+Line running current             4.3 mA budget    fast_cold    3.45 mA      within
 Logic supply current                                           pending
-================================ ================ ============ ========== ==========
+================================ ================ ============ ============ ===============================
 
-The logic supply current comes from the OpenROAD flow, which does not reach a routed layout yet
-(section 9). Synthesis gives 10898 cells with 995 flip-flops, far more than the plan's 0.7 mA of logic
-current assumed, so that figure is open.
+The supply current row is missed once the logic is counted. The logic runs on the same supply at 1 GHz
+through every conversion, and synthesis gives it 995 flip-flops (section 9), 867 of them on CLK with no
+clock gating. Their clock pins alone, 2.77 fF each in the PDK's typical Liberty, draw 2.9 mA at 1.2 V, which
+takes the IP past 6 mA before any current of the clock tree, the flip-flops' internal nodes or the data.
+The logic's own figure stays pending until the OpenROAD flow reaches a routed layout (section 9). Its clock
+pins alone take four times the 0.7 mA that the current budget allows the logic.
 
 9. Conversion logic implementation
 ==================================
@@ -355,15 +386,31 @@ latency, with the capture aperture, stays within 200 ps (T/4 - 50 ps) of delta_0
 registers load on every fourth cycle and read only registers that do the same, so the flow must time them
 as four-cycle paths (set_multicycle_path 4 -setup, 3 -hold). STOPPED clocks only the capture registers of
 A and B, and the hand-off registers read them no sooner than two cycles after its edge, so the paths from
-the capture registers are false paths for the CLK domain. The STOPPED clock tree must hold two
-sg13g2_buf_8 levels, as the CLK tree does, for delta_0 = 15/64 to hold at every corner.
+the capture registers are false paths for the CLK domain.
+
+delta_0 = 15/64 assumes the counter latency after the CLK pin (clock tree and clock to Q) and the STOPPED
+tree delay given below, which the whole-circuit bench takes from the PDK's Liberty for two sg13g2_buf_8
+levels in each tree. In that bench the captures clear the nearest change of the counter read, less setup
+or hold, by at least 222, 65, 73 and 297 ps at typical, slow_hot, slow_cold and fast_cold (CI run of
+commit ca8e359). The implementation must hold its counter latency less its STOPPED tree delay within those
+margins of the figures below, or delta_0 must be set anew and the bench rerun with its own figures,
+because a capture that meets a counter change reads the stop one period off. ENABLE must also reach the
+stop tree within the limits of section 4.3.
+
+=================================== ========== ====================== ==========
+Figure                              typical    slow_hot, slow_cold    fast_cold
+=================================== ========== ====================== ==========
+Counter latency after the CLK pin   434 ps     668 ps                 291 ps
+STOPPED tree delay                  209 ps     314 ps                 146 ps
+=================================== ========== ====================== ==========
 
 The flow (``flow/``, ``make flow``) takes the logic through the PDK's stock OpenROAD flow with Yosys,
 floorplan, placement, the CLK and STOPPED clock trees and global routing. It does not yet reach a routed
 layout: detailed routing does not converge (1278 violations after three passes, mostly Metal2 shorts), and
 on the global-routing database the encoder's last stage misses its four-cycle setup by about 12 ns at the
 slow corner. The trees it builds differ in depth (six or seven buffer levels for CLK, four for STOPPED),
-against the two levels each that delta_0 = 15/64 assumes. The rows stay pending, as given below.
+against the two levels each that delta_0 = 15/64 assumes, so the limits above and of section 4.3 are not
+yet shown for the logic as built. The rows stay pending, as given below.
 
 ==================================== ================ ==========
 Row                                  Limit            Figure
@@ -426,17 +473,20 @@ The rows of the specification and the project's own rows are held by the benches
 commit 7cbaead the sign-off of tdc_line ended open and that of the models configuration failed on one planted
 fault alone (the comparator fault of section 12.2, since replanted), with every failing row on the pending
 list. The CI run of commit a8ffbfc gave the same figure for every row, ended open on both configurations
-with all four faults caught, and passed the project's tests.
+with all four faults caught, and passed the project's tests. ``signoff`` prints mismatch_dnl and
+supply_current as met, on the line's DNL without the samplers (section 6.1) and on the analog core's current
+without the logic (section 8), and this datasheet does not count them met.
 
 ====================================== ================== ================ ================
 Row                                    Bench              Netlist          Status
 ====================================== ================== ================ ================
 line_span, mean_bin                    line               extracted        met, missed
 latch_resolve                          latch              extracted slice  missed
-mismatch_edges, mismatch_dnl           mismatch           extracted        met
+mismatch_edges, mismatch_dnl           mismatch           extracted        met, pending
 comparator_walk                        comparator         schematic        met
 function_typical, function_corners     top                extracted line   met
-function_linearity, supply_current     top                extracted line   met
+function_linearity                     top                extracted line   met
+supply_current                         top                extracted line   missed with logic
 precision, precision_typical           model              model            met
 model_agreement                        model              model            met
 logic_bench                            logic              model and RTL    met
@@ -485,11 +535,14 @@ The misses and unbuilt parts on the pending list are the following:
   estimates. No cell of the delay cell study met the bin and the latch resolve together.
 - The latch resolve misses the specification's 300 ps at slow_cold on the drawn slice (section 5.1).
 - The logic does not reach a routed layout in the OpenROAD flow, so its slack, routing and current rows are
-  open (section 9).
+  open (section 9), and its counter latency, STOPPED tree and ENABLE arrival are not yet shown within their
+  limits (sections 4.3 and 9).
+- The supply current misses the specification's 6 mA once the logic is counted (section 8).
 - The stop tree's leaf skew misses its 8 ps target at slow_hot, at slow_cold and at ff, 85 C and 1.08 V
   (sections 5.2 and 5.3).
-- The DNL figures leave out the latch offsets (section 6), and the sampler's decision noise is not
-  estimated (section 7).
+- The DNL figures leave out the samplers, whose even and odd taps decide a large part of a bin apart at
+  the slow corners, so the DNL row is not shown met (section 6). The precision figures leave out the same
+  term, and the sampler's decision noise is not estimated (section 7).
 - The falling-edge twin line for time-over-threshold is not built.
 - The single-cell bench of the chosen delay cell was run outside the project and is not committed.
 - The whole CI run takes 57.4 minutes and 335 CPU-minutes against the project's aim of 30 minutes and 200

@@ -426,3 +426,9 @@ whose work belongs to a later part of the plan say so.
      - serious
      - Carried by the logic rebuild (TAP loaded in the CLK/4 domain or clock-gated in groups of eight).
      - flow rows (pending)
+   * - D6
+     - Supply current omitted the logic, DNL and precision omitted the samplers, and NEAR_START and delta_0
+       rested on unstated logic timing.
+     - blocking
+     - Documents corrected; logic timing limits stated.
+     - datasheet, sections 4.3, 6.1, 8 and 9

@@ -1567,3 +1567,93 @@ run is 1.2 ns longer for it.
 
 A nominal corner of the model bench takes 13 to 17 CPU-minutes (60.6 for
 four, against 84.5 in the earlier CI run) and a mismatch sample about 4.
+
+11. Claims the circuit did not hold
+===================================
+
+Three statements of the README and the datasheet claimed more than the
+circuit holds. They were found by runs made outside the committed benches,
+whose decks are not in the repository, and the figures of those runs are
+quoted below without a rerun. The arming bench figures of 11.3 come from
+``signoff sim`` of that bench at commit e95f08d.
+
+11.1 Supply current without the logic
+-------------------------------------
+
+The whole-circuit bench measures the analog core's supply while luzem_control
+runs in d_cosim and draws nothing, so its 4.49 mA (CI run of ca8e359) left the
+logic out, and the documents called supply_current met. The logic runs on the
+same supply at 1 GHz through every conversion. The shipped RTL synthesised
+onto sg13g2_stdcell (typical Liberty) held 993 flip-flops, 865 of them on CLK,
+with no clock gating (995 in the flow run of section 9). One sg13g2_dfrbpq_1
+clocked at 1 GHz with D held drew 16.1 uA on transistors at typical, so the
+flip-flops alone draw about 13.9 mA and the IP about 17 mA, a lower bound with
+no clock tree or data activity. From the kit's typical Liberty alone, the
+clock pins of the 867 flip-flops on CLK (2.77 fF each) draw 2.9 mA at 1.2 V.
+The documents now show the row missed once the logic is counted, and the
+logic's own figure stays pending until the flow reaches a routed layout.
+
+11.2 Samplers' decision instants
+--------------------------------
+
+The mismatch bench's DNL comes from the crossing times of the running line and
+the freeze time of each RUN leaf, without the samplers. A sweep through them
+was run on the whole analog core (stop comparator, stop tree, start converter
+and the extracted line) at slow_hot in one mismatch sample, with 20 uA into
+IBIAS, CLK from a kit buffer, the stop through 50 ohm on each leg with 40 ps
+edges and 300 mV of steady differential, 3 fF on each TAP and CONFIG[5:0] = 15.
+It took one stop a run, 30 runs, stepped 13 ps and refined to about 4 ps about
+the code edges. Each tap word was read 2 ns and 3 ns after STOPPED and decoded
+by luzem_encoder.
+
+With the sample's mean bin of 51.9 ps, codes 9 to 12 came out 1.42 to 1.50,
+0.67 to 0.75, 1.42 and 0.42 to 0.50 LSB wide (each range spans the two read
+times), so the DNL read at 3 ns is -0.58 +- 0.08 LSB, at the 0.6 LSB limit.
+Odd codes come out wide and even codes narrow, and nominal slow_cold showed
+the same. The samplers decide 50 to 90 ps after RUN at their leaf, while the
+edge slows in the collapsing segment, so a small difference between the
+decision of the even taps (SAMPLE_P) and of the odd taps (SAMPLE_N) becomes a
+large part of a bin. Every word decoded to one edge. Read 0.7 ns after the
+freeze, 6 to 11 samplers were still mid-rail, and at 3 ns one tap in the 30
+runs still was. Over those four codes the quantization error alone is about
+18.7 ps RMS against 15.0 ps for equal codes, so the model's 15 to 16 ps at
+slow_hot does not bound the precision.
+
+mismatch_dnl is now shown pending, the 0.06 LSB (3.1 ps) estimate of the
+sampler offsets is withdrawn from the pending list and the precision budgets,
+and the precision is given for the model without the samplers. The circuit is
+not changed: the mismatch bench and the model both still need the samplers'
+decision instants.
+
+11.3 Logic timing behind NEAR_START and delta_0
+-----------------------------------------------
+
+The documents gave NEAR_START's cover of a stop already at the latch and
+delta_0 = 15/64 as properties of the RTL, while both rest on when the logic's
+clock and ENABLE reach the core, and the logic has no routed layout (its flow
+builds six or seven CLK levels, section 9.3).
+
+The shipped RTL was run around a behavioural core fitted to runs of the
+extracted line at slow_hot (its tap delays and stop path, 542 ps from ENABLE
+to RUN with the stop already high, 62 ps of aperture). ENABLE was launched by
+a sg13g2_dfrbpq_1 on two sg13g2_buf_8 levels sized for the 865 CLK flip-flops
+(60 fF, then 350 fF) and driven by a sg13g2_buf_2 into 12 fF, and reached the
+stop latch 939 ps after E0 at the CLK pin. A stop high before E0, or reaching
+the pins up to 0.44 ns after it, then read C2 F4 with no flag, the arming
+instant given as a valid word up to 5.6 LSB from the intervals of the stops
+after E0. Slow_cold behaved alike. With ENABLE at the latch 859 ps after E0
+the same stops came out flagged, and at 889 ps they did not. The same
+two-level tree with the counter flip-flop's clock to Q put the counters 855 ps
+after the CLK pin at slow_cold, about 240 ps from delta_0 = 15/64, and stops at
+some phases read one period low.
+
+The datasheet (sections 4.3 and 9) and the conversion logic's document
+(section 6) now give both as limits on the logic's implementation. The counter
+latency and the STOPPED tree delay are those of the whole-circuit bench, held
+within its capture margins. ENABLE must reach the stop tree no later than 984,
+923, 929 and 1017 ps after E0 at the CLK pin at typical, slow_hot, slow_cold
+and fast_cold, less the line's aperture. Each is 9T/8 less half a bin, plus
+the arming bench's line entry, less its delay from ENABLE to RUN0 with the
+stop already at the latch. At slow_hot 923 ps less 61 ps of aperture is
+862 ps, between the 859 ps flagged and the 889 ps unflagged of the
+behavioural run.

@@ -223,9 +223,9 @@ module luzem_encoder (
     after_e0 = (coarse - 1) * period + since_rise + (CONFIG[6] ? period / 2 : 0);
 
     // A stop already at the stop latch when ENABLE arms it freezes the line one
-    // latch-to-RUN delay after arming, 0.48 T to 1.04 T after E0 over the
-    // corners, so the window reaches 9T/8. The earliest stop that arrives after
-    // arming and is read unflagged is about 90 ps after it.
+    // latch-to-RUN delay after arming, up to 0.93 T after E0 in the arming
+    // bench, so the window reaches 9T/8. That holds only while ENABLE reaches
+    // the stop tree in time, a limit on the implementation.
     overflow   = coarse > 63;
     near_start = !overflow && coarse <= 2 && after_e0 < period * 9 / 8;
 

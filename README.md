@@ -8,14 +8,18 @@ comparator at every tap, a sampler whose cross-coupled pair regenerates the froz
 The conversion control is synthesisable SystemVerilog. Every analog block uses sg13_lv devices at 1.08 to
 1.32 V over -20 to 85 C, from one supply.
 
-The design does not meet its specification yet. Of the 19 binding rows, 11 are met: line span, both
-mismatch rows, comparator walk, the two function rows, supply current, precision, model agreement, the
-logic bench and the reset test. Eight are not: the mean bin is 51.4 ps at slow_hot against 50 ps (on the
-extracted line, and so the drawn line's own row), a tap held 1 mV off balance takes about 2.1 ns to resolve
-at slow_cold against 300 ps, and the logic does not reach a routed layout, so its five flow rows are open.
-The CI run takes more than its aim of 30 minutes on 8 cores and 200 CPU-minutes (section 4). Every open
-item stands in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`; its figures
-still come from the earlier CI run of 7cbaead, and the figures below are those of the present one.
+The design does not meet its specification yet. Of the 19 binding rows, 9 are met: line span, decoded edges
+under mismatch, comparator walk, the two function rows, precision (on the model, without the samplers'
+decision instants), model agreement, the logic bench and the reset test. Ten are not. The mean bin is 51.4
+ps at slow_hot against 50 ps (on the extracted line, and so the drawn line's own row), and a tap held 1 mV
+off balance takes about 2.1 ns to resolve at slow_cold against 300 ps. The supply current is missed once
+the logic is counted: the 4.49 mA measured is the analog core's alone, and the clock pins of the logic's
+flip-flops add at least 2.9 mA. The mismatch DNL is not shown met, because its figure leaves out the
+samplers, whose even and odd taps decide a large part of a bin apart at the slow corners. The logic does
+not reach a routed layout, so its five flow rows are open. The CI run takes more than its aim of 30 minutes
+on 8 cores and 200 CPU-minutes (section 4). Every open item stands in `signoff/pending` with its reason.
+The datasheet is `doc/datasheet.rst`; its figures still come from the earlier CI run of 7cbaead, and the
+figures below are those of the present one.
 
 ## 1. Block diagram
 
@@ -55,25 +59,26 @@ The blocks are listed in the table below.
 
 The delay cell was chosen from a study of three latch families and a second round of the chosen one
 (`doc/failures.rst`, section 6). None met the bin and the regeneration rows together, and the next cell
-gives the sampler a regenerating stage on small nodes of its own (`doc/design_review.rst`, C1 and C2). A stop
-already at the stop latch when ENABLE arms it freezes the line one latch-to-RUN delay after arming, and the
-encoder flags every freeze less than 9T/8 after E0 with NEAR_START, judged from the phase
-(`rtl/luzem_control.rst`, section 6). The line is drawn by one KLayout script as a row of 75 identical cells
-at a 5.6 um pitch, 420 um by 50.5 um, with the segment gates at the leaf points of the RUN straps
-(`doc/tdc_line_layout.png`).
+gives the sampler a regenerating stage on small nodes of its own (`doc/design_review.rst`, C1 and C2). A
+stop already at the stop latch when ENABLE arms it freezes the line one latch-to-RUN delay after arming,
+and the encoder flags every freeze less than 9T/8 after E0 with NEAR_START, judged from the phase
+(`rtl/luzem_control.rst`, section 6). That covers such a stop only while ENABLE reaches the latch within a
+limit after E0 that the logic's implementation must meet (datasheet, section 4.3). The line is drawn by one
+KLayout script as a row of 75 identical cells at a 5.6 um pitch, 420 um by 50.5 um, with the segment gates
+at the leaf points of the RUN straps (`doc/tdc_line_layout.png`).
 
 ![Drawn line](doc/tdc_line_layout.png)
 
 ## 2. Results
 
-The table below gives each row of the specification and the project's own rows. "CI run" is `.ci/run` on
-a fresh clone of commit ca8e359 with an empty HOME, on 8 cores: 49.0 minutes and 280.6 CPU-minutes of user
+The table below gives each row of the specification and the project's own rows. "CI run" is `.ci/run` on a
+fresh clone of commit ca8e359 with an empty HOME, on 8 cores: 49.0 minutes and 280.6 CPU-minutes of user
 time. It ended in SIGNOFF OPEN for both configurations, caught all four planted faults, and passed the RTL
-tests and the unit tests. The commits after it change the unit tests of measurement code and documents
-only. Figures marked extracted come from the netlist that `signoff` extracts from the drawn line (Magic,
-capacitance only, with the other blocks on their schematics), schematic ones from the schematic netlists
-with the kit's `cparasitic` wire estimates, and model ones from the model fed by block runs on the extracted
-line.
+tests and the unit tests. The commits after it change the unit tests of measurement code, documents and one
+comment of the encoder only. Figures marked extracted come from the netlist that `signoff` extracts from
+the drawn line (Magic, capacitance only, with the other blocks on their schematics), schematic ones from
+the schematic netlists with the kit's `cparasitic` wire estimates, and model ones from the model fed by
+block runs on the extracted line.
 
 | Row | Limit | Corner | Figure | Status | Netlist |
 |---|---|---|---|---|---|
@@ -82,14 +87,14 @@ line.
 | latch_resolve | at most 300 ps | slow_cold | 2142.6 ps, tap held 1 mV about its own balance (-65.6 mV) | missed | extracted slice |
 | latch_resolve_hot (project row) | at most 300 ps | slow_hot | 2364.1 ps (balance -62.5 mV) | missed | extracted slice |
 | mismatch_edges | exactly 1, 8 samples | slow_hot, slow_cold | 1 in all 16 samples | met | extracted |
-| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.045 to 0.103 LSB (latch offset not included) | met | extracted |
+| mismatch_dnl | at most 0.6 LSB, 8 samples | slow_hot, slow_cold | 0.045 to 0.103 LSB, the running line alone (samplers not included) | pending | extracted |
 | comparator_walk | at most 30 ps | every corner | 6.74 (typical), 15.91 (slow_hot), 9.17 (slow_cold), 15.55 ps (fast_cold) | met | schematic |
 | function_typical | 0 bad of 8 | typical | 0 | met | extracted line |
 | function_corners | 0 bad of 8 | every corner | 0 at every corner | met | extracted line |
 | function_linearity (project row) | at most 1.5 LSB | every corner | 0.47 (typical), 0.43 (slow_hot), 0.43 (slow_cold), 0.56 LSB (fast_cold) | met | extracted line |
-| supply_current | at most 6 mA | typical | 4.49 mA over seven continuous-mode cycles; 3.80 mA E0 to STOPPED, worst conversion | met | extracted line |
+| supply_current | at most 6 mA | typical | analog core alone: 4.49 mA over seven continuous-mode cycles, 3.80 mA E0 to STOPPED, worst conversion; the logic adds at least 2.9 mA | missed once the logic is counted | extracted line |
 | arming_cases (project row) | 0 bad | every corner | 0 at every corner | met | schematic, line as its loads |
-| precision | at most 20 ps, 4 samples | slow_hot | 15.08, 16.25, 16.35, 15.24 ps (samples 1 to 4) | met | model |
+| precision | at most 20 ps, 4 samples | slow_hot | 15.08, 16.25, 16.35, 15.24 ps (samples 1 to 4), samplers' decision instants not included | met | model |
 | precision_typical (stretch) | at most 15 ps | typical | 9.63 ps | met | model |
 | model_agreement | at most 1 LSB | every corner | 1 LSB at every corner, 16 stops each | met | model against extracted line |
 | logic_bench | 0 failures | RTL | 0 in 34 cases | met | model and RTL |
@@ -98,24 +103,39 @@ line.
 | line_drawn_bin (tdc_line) | at most 50 ps | typical, slow_hot, fast_cold | 32.12, 51.49, 21.35 ps | missed at slow_hot | extracted |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | | | no routed layout | pending | |
 
+`signoff` prints supply_current and mismatch_dnl as met, but neither figure holds for the IP. The
+whole-circuit bench measures the analog core's supply while luzem_control runs in d_cosim and draws
+nothing. The logic runs on the same supply at 1 GHz through every conversion, and synthesis gives it 995
+flip-flops, 867 of them on CLK with no clock gating. Their clock pins alone, 2.77 fF each in the kit's
+typical Liberty, draw 2.9 mA at 1.2 V, so the IP takes at least 7.3 mA. The logic's own figure waits for
+the flow. The mismatch bench's DNL comes from the crossing times of the running line and the freeze time of
+each RUN leaf, without the samplers. The samplers decide after RUN while the edge slows in the collapsing
+segment, and at the slow corners the even taps (SAMPLE_P) and the odd taps (SAMPLE_N) decide a large part
+of a bin apart. A stop sweep through the samplers at slow_hot, outside CI, gave codes near the 0.6 LSB
+limit (`doc/failures.rst`, section 11.2), so the row stands pending. The precision figures leave the same
+term out.
+
 The whole-circuit bench runs eight conversions in continuous mode and judges all eight. Their freezes sit
 10 ps either side of both edges of A's window over two periods, from 1.23 to 3.27 periods after the rising
 edge at tap 0 that follows E0, and the third comes right after the longest one. The transient pauses to
 measure its own delays (the CLK pin buffer on the first edge, the stop path from a probe stop before the
 first ARM, the line entry on the edge before the first E0) and places each stop while it runs, so the deck
 holds no figure of a corner's stop path or line (`doc/failures.rst`, section 10.1). The logic's counter
-latency and capture tree still come from the kit's Liberty of the library nearest the corner's supply. The
-capture margins, each capture's distance from the nearest change of the counter read less setup or hold,
-are at least 222 ps (typical), 65 ps (slow_hot), 73 ps (slow_cold) and 297 ps (fast_cold). The bench
-prints each conversion's interval with the fixed offset of the stop path and line entry (0.506 ns at
-typical) stated and removed.
+latency and capture tree still come from the kit's Liberty of the library nearest the corner's supply, and
+the datasheet (section 9) gives them as limits that the logic's implementation must meet. The capture
+margins, each capture's distance from the nearest change of the counter read less setup or hold, are at
+least 222 ps (typical), 65 ps (slow_hot), 73 ps (slow_cold) and 297 ps (fast_cold). The bench prints each
+conversion's interval with the fixed offset of the stop path and line entry (0.506 ns at typical) stated
+and removed.
 
 The arming bench places stops from 1 ns before to 0.3 ns after the arming of the stop latch, measured in
 the same run (ENABLE at the core 516, 823, 833 and 341 ps after E0 at typical, slow_hot, slow_cold and
 fast_cold). Every stop before arming comes out flagged NEAR_START, every ARM gives one result, and none is
-lost. Stops 30 to 300 ps after arming that the line reads correctly are also flagged, 3, 2, 2 and 4 of them
-at those corners, because NEAR_START is judged by a fixed window after E0; the bench prints that count as
-flagged_after_arming and the logic rebuild is to bring it to zero.
+lost. The flag covers a stop before arming only while ENABLE reaches the latch early enough after E0, and a
+later ENABLE, as from a deeper clock tree or a weaker output cell, reads that stop as a valid word (limits
+in the datasheet, section 4.3). Stops 30 to 300 ps after arming that the line reads correctly are also
+flagged, 3, 2, 2 and 4 of them at those corners, because NEAR_START is judged by a fixed window after E0;
+the bench prints that count as flagged_after_arming and the logic rebuild is to bring it to zero.
 
 The latch bench holds the drawn slice's input at DC through 5 kohm, so that the slice's own inverters set
 tap 0 before RUN, bisects that level to the cell's own decision point, and times 1 mV either side of it
@@ -260,7 +280,7 @@ The precision at slow_hot is budgeted below from the bench figures of the CI run
 against the model's figure. The jitters are the noise bench's estimates on the schematic cells, each stage
 held at its switching point, its output noise from 10 MHz to 100 GHz over its slope in a transient, stages
 taken as independent. The comparator now counts its second stage and mirror output as well. The terms that
-no bench estimates yet stand in `signoff/pending` with the figures given here.
+no bench estimates yet stand in `signoff/pending`.
 
 | Term | Source | Figure |
 |---|---|---|
@@ -270,17 +290,22 @@ no bench estimates yet stand in `signoff/pending` with the figures given here.
 | Comparator output inverters, stop tree | not estimated (pending `cell_jitter_estimate`); three and six stages at the cell's figure | 0.14 and 0.19 ps |
 | Sampler decision noise | not estimated; the plan's figure | 2 ps |
 | Walk, 16.0 ps spread uniformly over 150 to 400 mV | model bench's stop deck at slow_hot | 4.6 ps |
-| Line INL and sampler offsets after gain calibration, 0.15 LSB | target, not measured (pending `sampler_offset_model`) | 7.7 ps |
-| Total | | 17.6 ps against 20 ps |
+| Line INL after gain calibration, 0.15 LSB | target, not measured | 7.7 ps |
+| Samplers' decision instants, even against odd taps, and sampler offsets | not estimated, not small at the slow corners (pending `sampler_offset_model`) | not included |
+| Total without the samplers | | 17.6 ps against 20 ps |
 | Model at slow_hot | model bench, CI run | 15.88 ps nominal, 15.08 to 16.35 ps in four mismatch samples |
 
+Neither the budget nor the model holds the samplers' decision instants. At the slow corners the even and odd
+taps decide a large part of a bin apart, which widens odd codes and narrows even ones, so the quantization
+term itself grows beyond 51.38 ps / sqrt(12) (`doc/failures.rst`, section 11.2). The precision is therefore
+shown only for the model without the samplers, and neither figure bounds the IP's precision.
+
 The model comes out below the budget because it follows quantization, walk and the comparator jitter with
-little else: it takes neither the sampler offsets of each sample nor the sampler's decision noise, and the
-line's own INL after calibration is 0.09 to 0.21 LSB in its code density, against the 0.15 LSB target that
-the budget carries for INL and offsets together. At 17.6 ps a 50 ps jitter reads as 53.0 ps, within the 10%
-that the 23 ps system precision allows. The model's code density gives DNL of 0.12, 0.09, 0.13 and 0.14 LSB
-and INL of 0.19, 0.09, 0.09 and 0.34 LSB at typical, slow_hot, slow_cold and fast_cold, from 10000 stops
-each (about 0.05 LSB of resolution).
+little else: it takes no sampler decision noise, and the line's own INL after calibration is 0.09 to 0.21
+LSB in its code density, against the 0.15 LSB target that the budget carries. At 17.6 ps a 50 ps jitter
+would read as 53.0 ps, within the 10% that the 23 ps system precision allows. The model's code density gives
+DNL of 0.12, 0.09, 0.13 and 0.14 LSB and INL of 0.19, 0.09, 0.09 and 0.34 LSB at typical, slow_hot,
+slow_cold and fast_cold, from 10000 stops each (about 0.05 LSB of resolution).
 
 ## 6. Repository
 
