@@ -150,7 +150,7 @@ Figure                                      typical    slow_hot   slow_cold  fas
 =========================================== ========== ========== ========== ==========
 CLK pin to tap 0 (stand-in line entry)      211 ps     349 ps     351 ps     135 ps
 ENABLE to RUN0, stop already at the latch   336 ps     525 ps     521 ps     233 ps
-ENABLE after E0 at the CLK pin, bench      465 ps     749 ps     757 ps     303 ps
+ENABLE after E0 at the CLK pin, bench       465 ps     749 ps     757 ps     303 ps
 Freeze after E0 at tap 0, bench             590 ps     925 ps     927 ps     401 ps
 Latest ENABLE after E0 at the CLK pin       984 ps     923 ps     929 ps     1017 ps
 =========================================== ========== ========== ========== ==========

@@ -105,14 +105,10 @@ block runs on the extracted line.
 
 `signoff` prints supply_current and mismatch_dnl as met, but neither figure holds for the IP. The
 whole-circuit bench measures the analog core's supply while luzem_control runs in d_cosim and draws
-nothing. The logic runs on the same supply at 1 GHz through every conversion, and synthesis gives it 995
-flip-flops, 867 of them on CLK with no clock gating. Their clock pins alone, 2.77 fF each in the kit's
-typical Liberty, draw 2.9 mA at 1.2 V, so the IP takes at least 7.3 mA. The logic's own figure waits for
-the flow. The mismatch bench's DNL comes from the crossing times of the running line and the freeze time of
-each RUN leaf, without the samplers. The samplers decide after RUN while the edge slows in the collapsing
-segment, and at the slow corners the even taps (SAMPLE_P) and the odd taps (SAMPLE_N) decide a large part
-of a bin apart. A stop sweep through the samplers at slow_hot, outside CI, gave codes near the 0.6 LSB
-limit (`doc/failures.rst`, section 11.2), so the row stands pending. The precision figures leave the same
+nothing, and the clock pins alone of the logic's 867 flip-flops on CLK draw 2.9 mA more (datasheet, section
+8). The mismatch bench's DNL leaves out the samplers, whose even and odd taps decide a large part of a bin
+apart at the slow corners, and a stop sweep through them at slow_hot, outside CI, gave codes near the 0.6
+LSB limit (datasheet, section 6.1; `doc/failures.rst`, section 11.2). The precision figures leave the same
 term out.
 
 The whole-circuit bench runs eight conversions in continuous mode and judges all eight. Their freezes sit
