@@ -390,12 +390,13 @@ the capture registers are false paths for the CLK domain.
 
 delta_0 = 15/64 assumes the counter latency after the CLK pin (clock tree and clock to Q) and the STOPPED
 tree delay given below, which the whole-circuit bench takes from the PDK's Liberty for two sg13g2_buf_8
-levels in each tree. In that bench the captures clear the nearest change of the counter read, less setup
-or hold, by at least 222, 65, 73 and 297 ps at typical, slow_hot, slow_cold and fast_cold (CI run of
-commit ca8e359). The implementation must hold its counter latency less its STOPPED tree delay within those
-margins of the figures below, or delta_0 must be set anew and the bench rerun with its own figures,
-because a capture that meets a counter change reads the stop one period off. ENABLE must also reach the
-stop tree within the limits of section 4.3.
+levels in each tree. The implementation must meet both figures of the table, or delta_0 must be set anew
+and the bench rerun with its own figures, because a capture that meets a counter change reads the stop one
+period off; how far it may depart from them is not shown. The bench's captures clear the nearest change of
+the counter read, less setup or hold, by at least 222, 65, 73 and 297 ps at typical, slow_hot, slow_cold and
+fast_cold (CI run of commit ca8e359), but those are the margins of its eight conversions, not of the worst
+stop phase: where the encoder's choice between A and B changes, a capture lies at most T/4 (250 ps) from a
+change of either counter. ENABLE must also reach the stop tree within the limits of section 4.3.
 
 =================================== ========== ====================== ==========
 Figure                              typical    slow_hot, slow_cold    fast_cold

@@ -432,3 +432,9 @@ whose work belongs to a later part of the plan say so.
      - blocking
      - Documents corrected; logic timing limits stated.
      - datasheet, sections 4.3, 6.1, 8 and 9
+   * - D7
+     - Capture margins of eight conversions were given as the logic's latency tolerance; at the worst stop
+       phase a capture lies at most T/4 from a counter change.
+     - serious
+     - Withdrawn as a tolerance; the table's figures are required.
+     - datasheet, section 9

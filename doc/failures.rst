@@ -1571,7 +1571,7 @@ four, against 84.5 in the earlier CI run) and a mismatch sample about 4.
 11. Claims the circuit did not hold
 ===================================
 
-Three statements of the README and the datasheet claimed more than the
+Four statements of the README and the datasheet claimed more than the
 circuit holds. They were found by runs made outside the committed benches,
 whose decks are not in the repository, and the figures of those runs are
 quoted below without a rerun. The arming bench figures of 11.3 come from
@@ -1649,11 +1649,43 @@ some phases read one period low.
 
 The datasheet (sections 4.3 and 9) and the conversion logic's document
 (section 6) now give both as limits on the logic's implementation. The counter
-latency and the STOPPED tree delay are those of the whole-circuit bench, held
-within its capture margins. ENABLE must reach the stop tree no later than 984,
-923, 929 and 1017 ps after E0 at the CLK pin at typical, slow_hot, slow_cold
-and fast_cold, less the line's aperture. Each is 9T/8 less half a bin, plus
+latency and the STOPPED tree delay are those of the whole-circuit bench
+(section 11.4 on how far they may move). ENABLE must reach the stop tree no
+later than 984, 923, 929 and 1017 ps after E0 at the CLK pin at typical,
+slow_hot, slow_cold and fast_cold, less the line's aperture. Each is 9T/8 less half a bin, plus
 the arming bench's line entry, less its delay from ENABLE to RUN0 with the
 stop already at the latch. At slow_hot 923 ps less 61 ps of aperture is
 862 ps, between the 859 ps flagged and the 889 ps unflagged of the
 behavioural run.
+
+11.4 Capture margins given as the logic's tolerance
+---------------------------------------------------
+
+The datasheet (section 9) and the conversion logic's document (section 6), as
+written for 11.3, let the implementation hold its counter latency less its
+STOPPED tree delay within the whole-circuit bench's capture margins (222, 65,
+73 and 297 ps at typical, slow_hot, slow_cold and fast_cold, CI run of
+ca8e359) of the figures they give. Those are the margins of the bench's eight
+conversions, not of the worst stop phase. Counters A and B change half a period
+apart, and the encoder reads the one whose change lies farther from the stop,
+so where its choice changes a capture lies at most T/4 (250 ps) from a change
+of either counter. A margin above that shows only that none of the eight
+captures sat there.
+
+A run outside the committed benches, with decks not in the repository, put
+the shipped luzem_control and luzem_encoder in Icarus around a behavioural
+core fitted at each corner to transistor runs of the extracted line, with the
+documents' STOPPED tree delay and ENABLE at its latest limit, and moved the
+counter latency alone in 25 ps steps under 1035 stops 2.9 ps apart. Words
+stayed within 1.5 LSB of their intervals from -150 to +300 ps of the table's
+latency at typical, -250 to +175 ps at both slow corners and -100 to +350 ps at
+fast_cold. At 175 ps early at typical a stop 1426 ps after E0 read COARSE 3
+where it reads COARSE 2, and at 125 ps early at fast_cold stops 1560 and
+2061 ps after E0 read one period high, both inside the margins the documents
+allowed. The core has no setup or hold in its capture registers, so the true
+tolerance is smaller still. These figures are quoted without a rerun.
+
+Both documents now require the table's figures and say that how far the
+implementation may depart from them is not shown; the margins are given as
+those of the eight conversions. The encoder's own limit, the latency with the
+capture aperture within 200 ps (T/4 - 50 ps) of delta_0, stands.

@@ -120,9 +120,10 @@ holds no figure of a corner's stop path or line (`doc/failures.rst`, section 10.
 latency and capture tree still come from the kit's Liberty of the library nearest the corner's supply, and
 the datasheet (section 9) gives them as limits that the logic's implementation must meet. The capture
 margins, each capture's distance from the nearest change of the counter read less setup or hold, are at
-least 222 ps (typical), 65 ps (slow_hot), 73 ps (slow_cold) and 297 ps (fast_cold). The bench prints each
-conversion's interval with the fixed offset of the stop path and line entry (0.506 ns at typical) stated
-and removed.
+least 222 ps (typical), 65 ps (slow_hot), 73 ps (slow_cold) and 297 ps (fast_cold) over these eight
+conversions; they are not the margins of the worst stop phase, nor a tolerance on the logic's latency. The
+bench prints each conversion's interval with the fixed offset of the stop path and line entry (0.506 ns at
+typical) stated and removed.
 
 The arming bench places stops from 1 ns before to 0.3 ns after the arming of the stop latch, measured in
 the same run (ENABLE at the core 516, 823, 833 and 341 ps after E0 at typical, slow_hot, slow_cold and
