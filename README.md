@@ -103,13 +103,10 @@ block runs on the extracted line.
 | line_drawn_bin (tdc_line) | at most 50 ps | typical, slow_hot, fast_cold | 32.12, 51.49, 21.35 ps | missed at slow_hot | extracted |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | | | no routed layout | pending | |
 
-`signoff` prints supply_current and mismatch_dnl as met, but neither figure holds for the IP. The
-whole-circuit bench measures the analog core's supply while luzem_control runs in d_cosim and draws
-nothing, and the clock pins alone of the logic's 867 flip-flops on CLK draw 2.9 mA more (datasheet, section
-8). The mismatch bench's DNL leaves out the samplers, whose even and odd taps decide a large part of a bin
-apart at the slow corners, and a stop sweep through them at slow_hot, outside CI, gave codes near the 0.6
-LSB limit (datasheet, section 6.1; `doc/failures.rst`, section 11.2). The precision figures leave the same
-term out.
+`signoff` prints supply_current and mismatch_dnl as met, but neither figure holds for the IP, for the
+reasons given at the top of this README: the current is the analog core's without the logic, and the DNL
+the running line's without the samplers (datasheet, sections 8 and 6.1; `doc/failures.rst`, sections 11.1
+and 11.2). The precision figures leave the samplers out too.
 
 The whole-circuit bench runs eight conversions in continuous mode and judges all eight. Their freezes sit
 10 ps either side of both edges of A's window over two periods, from 1.23 to 3.27 periods after the rising
